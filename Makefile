@@ -1,0 +1,49 @@
+# asclowpass: tables, tests, sign-off and single-bench runs
+
+PYTHON ?= python3
+CONFIG := signoff/asclowpass.toml
+CONFIGS := $(wildcard signoff/*.toml)
+BENCH ?= lowpass
+CORNER ?= tt
+BLOCK_BENCHES := bias trimleak ota cmfb cmstep buffer
+export SPICE_USERINIT_DIR := $(CURDIR)/tools/ngspice
+
+.PHONY: all tables gmid test signoff check sim review demo clean
+
+all: tables
+
+# gm/ID tables rebuilt from the kit's models; signoff compares them with tools/gmid
+tables:
+	$(PYTHON) tools/gmid.py build/gmid
+
+# renew the committed tables
+gmid:
+	$(PYTHON) tools/gmid.py tools/gmid
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: tables
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+# one bench at one corner: make sim BENCH=trim CORNER=ss
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block benches of the design review at every corner
+review:
+	@for bench in $(BLOCK_BENCHES); do for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	done; done
+
+# the filter alone at typical, frequency response as a PNG
+demo:
+	$(PYTHON) tools/demo.py build/demo
+
+clean:
+	rm -rf build spec

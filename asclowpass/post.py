@@ -1,0 +1,92 @@
+"""Figures that the sign-off benches compute from the waveforms their decks write."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+OUT = ("v(outp)", "v(outn)")
+SOURCE = ("v(inp_src)", "v(inn_src)")
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set: run this from a sign-off bench")
+    return Path(folder)
+
+
+def say(name, value):
+    if not math.isfinite(value):
+        raise SystemExit(f"{name} is not a number ({value})")
+    print(f"{name} = {value:.6g}")
+
+
+def difference(table, pair):
+    return table[pair[0]] - table[pair[1]]
+
+
+def lowpass(folder):
+    table = measure.read_table(folder / "lowpass.dat")
+    time, vout, vin = table["time"], difference(table, OUT), difference(table, SOURCE)
+
+    # two periods of 100 Hz at the end of the record, which hold 200 of 10 kHz
+    gain = {}
+    for freq, periods in ((100.0, 2), (10e3, 200)):
+        gain[freq] = abs(measure.tone(time, vout, freq, periods)) / abs(measure.tone(time, vin, freq, periods))
+    say("pass_gain_db", 20 * math.log10(gain[100.0]))
+    say("stop_atten_db", 20 * math.log10(gain[100.0] / gain[10e3]))
+
+
+def response_f3db(path):
+    table = measure.read_table(path)
+    return measure.f3db(table["frequency"], table["v(outp,outn)"])
+
+
+def trim(folder):
+    cutoff = {name: response_f3db(folder / f"trim_{name}.dat") for name in ("pick", "0c", "70c", "108", "132")}
+    for name, value in cutoff.items():
+        say(f"f3db_{name}_hz", value)
+
+    # the code is held: supply at 27 C, temperature at the corner's supply
+    say("f3db_hz", measure.worst([cutoff["pick"], cutoff["108"], cutoff["132"]], 1000.0))
+    say("drift_pct", measure.drift_pct([cutoff["0c"], cutoff["70c"]], cutoff["pick"]))
+
+
+def thd(folder):
+    for name, figure in (("thd60", "thd_pct"), ("thd100", "thd100_pct")):
+        table = measure.read_table(folder / f"{name}.dat")
+        say(figure, measure.thd(table["time"], difference(table, OUT), 250.0, 4))
+
+
+def startup(folder):
+    table = measure.read_table(folder / "startup.dat")
+    time, vout, vin = table["time"], difference(table, OUT), difference(table, SOURCE)
+    common = 0.5 * (table[OUT[0]] + table[OUT[1]])
+
+    # a filter that ends on the wrong value has not started, whatever it settles to
+    final_gain = np.mean(vout[-20:]) / np.mean(vin[-20:])
+    say("final_gain", final_gain)
+    if abs(final_gain - 1.0) > 0.2:
+        say("settle_ms", (time[-1] - time[0]) * 1e3)
+        return
+    settle = max(measure.settling_time(time, vout, 0.01), measure.settling_time(time, common, 0.01))
+    say("settle_ms", settle * 1e3)
+
+
+def main(argv):
+    figures = {"lowpass": lowpass, "trim": trim, "thd": thd, "startup": startup}
+    if len(argv) != 1 or argv[0] not in figures:
+        raise SystemExit(f"usage: python3 -m asclowpass.post {{{','.join(figures)}}}")
+    try:
+        figures[argv[0]](run_folder())
+    except ValueError as error:
+        raise SystemExit(f"{argv[0]}: {error}") from None
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

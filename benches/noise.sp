@@ -1,0 +1,17 @@
+* asclowpass noise: differential output noise from 1 Hz to 1 kHz, mid code
+.include ../ip/asclowpass.spice
+.include fixture.spice
+
+vp inp_src mid dc 0 ac 0.5
+vn inn_src mid dc 0 ac -0.5
+
+.control
+op
+let idd_na = -i(vsup)*1e9
+print idd_na
+noise v(outp,outn) vp dec 20 1 1k
+setplot noise2
+let out_uvrms = onoise_total*1e6
+print out_uvrms
+.endc
+.end

@@ -1,0 +1,19 @@
+* asclowpass offset: differential output with both inputs at mid-supply, after start-up
+.include ../ip/asclowpass.spice
+.include fixture.spice
+
+vp inp_src mid dc 0
+vn inn_src mid dc 0
+
+.save v(outp) v(outn) i(vsup)
+.tran 10u 12m 0 50u
+
+.control
+run
+meas tran vout_diff avg v(outp,outn) from=10m to=12m
+meas tran idd_avg avg i(vsup) from=10m to=12m
+let vos_mv = vout_diff*1e3
+let idd_ua = -idd_avg*1e6
+print vos_mv idd_ua
+.endc
+.end

@@ -1,0 +1,46 @@
+* asclowpass: 1 kHz second-order Gm-C low-pass filter, SG13G2
+.include ptat_ref.spice
+.include trim_mirror.spice
+.include ota.spice
+.include cmfb.spice
+.include sf_buffer.spice
+
+.subckt asclowpass VDD VSS INP INN OUTP OUTN VCM EN TRIM0 TRIM1 TRIM2 TRIM3
+
+* bias
+xref VDD VSS EN IREF ptat_ref
+xtrim VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX trim_mirror
+
+* first integrator X: G1 from the input, G3 feedback from Y
+xg1 VDD VSS INP INN XP XN PB_IN CMCX ota
+xg3 VDD VSS YN YP XP XN PB_OTA CMCX ota
+xcmx VDD VSS XP XN VCM PB_FIX CMCX cmfb
+
+* second integrator Y: G2 from X, G4 damping
+xg2 VDD VSS XP XN YP YN PB_OTA CMCY ota
+xg4 VDD VSS YN YP YP YN PB_OTA CMCY ota
+xcmy VDD VSS YP YN VCM PB_FIX CMCY cmfb
+
+* output buffer
+xbuf VDD VSS YP YN OUTP OUTN PB_FIX sf_buffer
+
+* C1 at X: floating halves with swapped plates, grounded parts for the CM loop
+xc1a XP XN cap_cmim w=52u l=52u
+xc1b XN XP cap_cmim w=52u l=52u
+xc1p XP VSS cap_cmim w=26u l=26u
+xc1n XN VSS cap_cmim w=26u l=26u
+
+* C2 at Y
+xc2a YP YN cap_cmim w=37u l=37u
+xc2b YN YP cap_cmim w=37u l=37u
+xc2p YP VSS cap_cmim w=18u l=18u
+xc2n YN VSS cap_cmim w=18u l=18u
+
+* estimated wire loads (routing and MIM bottom plates)
+cwxp XP VSS 30f
+cwxn XN VSS 30f
+cwyp YP VSS 30f
+cwyn YN VSS 30f
+cwcx CMCX VSS 10f
+cwcy CMCY VSS 10f
+.ends asclowpass
