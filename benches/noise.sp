@@ -10,7 +10,6 @@ op
 let idd_na = -i(vsup)*1e9
 print idd_na
 noise v(outp,outn) vp dec 20 1 1k
-setplot noise2
 let out_uvrms = onoise_total*1e6
 print out_uvrms
 .endc

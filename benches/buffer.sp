@@ -1,0 +1,55 @@
+* buffer: sf_buffer gain, pole, operating point, headroom and noise into 2 pF loads
+.include ../ip/sf_buffer.spice
+
+* supply, with the buffer's own current sensed apart from the master
+vdd vdd 0 {vdd}
+vidd vdd vdd_buffer 0
+
+* PB master carrying an untrimmed PTAT 15 nA at 27 C
+xmaster pb pb vdd vdd sg13_lv_pmos w=1u l=20u ng=1
+bmaster pb 0 i=15n*(temper+273.15)/300.15
+
+* inputs at the internal common mode through 10 kOhm
+vcm cm 0 0.40
+vinp sp cm dc 0 ac 0.5
+vinn sn cm dc 0 ac -0.5
+rinp sp inp 10k
+rinn sn inn 10k
+
+xdut vdd_buffer 0 inp inn outp outn pb sf_buffer
+
+* sampling loads
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+op
+let vout_cm = (v(outp) + v(outn))/2
+let idd_na = i(vidd)*1e9
+print vout_cm idd_na
+
+* headroom at the top of the signal swing
+alter vcm dc=0.425
+op
+let top = v(outp)
+if v(outn) > top
+  let top = v(outn)
+end
+let headroom_mv = (v(vdd) - top)*1e3
+print headroom_mv
+alter vcm dc=0.40
+
+ac dec 50 1 10meg
+let response = mag(v(outp) - v(outn))
+meas ac gain find response at=100
+let normalized = response/response[0]
+meas ac pole_hz when normalized=0.70711 fall=1
+let pole_khz = pole_hz/1e3
+print gain pole_khz
+
+* the integrated noise plot is the current one after noise
+noise v(outp,outn) vinp dec 50 1 1k
+let noise_uvrms = onoise_total*1e6
+print noise_uvrms
+.endc
+.end
