@@ -25,14 +25,14 @@ xcmy VDD VSS YP YN VCM PB_FIX CMCY cmfb
 xbuf VDD VSS YP YN OUTP OUTN PB_FIX sf_buffer
 
 * C1 at X: floating halves with swapped plates, grounded parts for the CM loop
-xc1a XP XN cap_cmim w=52u l=52u
-xc1b XN XP cap_cmim w=52u l=52u
+xc1a XP XN cap_cmim w=50.6u l=50.6u
+xc1b XN XP cap_cmim w=50.6u l=50.6u
 xc1p XP VSS cap_cmim w=26u l=26u
 xc1n XN VSS cap_cmim w=26u l=26u
 
 * C2 at Y
-xc2a YP YN cap_cmim w=37u l=37u
-xc2b YN YP cap_cmim w=37u l=37u
+xc2a YP YN cap_cmim w=33.3u l=33.3u
+xc2b YN YP cap_cmim w=33.3u l=33.3u
 xc2p YP VSS cap_cmim w=18u l=18u
 xc2n YN VSS cap_cmim w=18u l=18u
 
