@@ -48,13 +48,14 @@ def response_f3db(path):
 
 
 def trim(folder):
-    cutoff = {name: response_f3db(folder / f"trim_{name}.dat") for name in ("pick", "0c", "70c", "108", "132")}
+    supplies = ("108", "120", "132")
+    cutoff = {name: response_f3db(folder / f"trim_{name}.dat") for name in (*supplies, "0c", "27c", "70c")}
     for name, value in cutoff.items():
         say(f"f3db_{name}_hz", value)
 
-    # the code is held: supply at 27 C, temperature at the corner's supply
-    say("f3db_hz", measure.worst([cutoff["pick"], cutoff["108"], cutoff["132"]], 1000.0))
-    say("drift_pct", measure.drift_pct([cutoff["0c"], cutoff["70c"]], cutoff["pick"]))
+    # the code is held; temperature runs at the corner's own supply
+    say("f3db_hz", measure.worst([cutoff[name] for name in supplies], 1000.0))
+    say("drift_pct", measure.drift_pct([cutoff["0c"], cutoff["70c"]], cutoff["27c"]))
 
 
 def thd(folder):

@@ -1,4 +1,4 @@
-* asclowpass trim: pick the code at the corner's supply, then hold it over temperature and supply
+* asclowpass trim: pick the code at 1.2 V and 27 C, then hold it over supply and temperature
 .include ../ip/asclowpass.spice
 .include fixture.spice
 
@@ -8,7 +8,11 @@ vn inn_src mid dc 0 ac -0.5
 .control
 set wr_vecnames
 set wr_singlescale
-* search: every code, keep the one nearest 1 kHz
+op
+let vdd_corner = v(vdd)
+
+* search at the nominal supply: every code, keep the one nearest 1 kHz
+alterparam vdd = 1.2
 let best_code = -1
 let best_error = 1e30
 let code_index = 0
@@ -30,46 +34,39 @@ end
 let code = best_code
 print code
 
-* picked code at the corner
+* picked code over the supply range at 27 C
 alterparam code = $&best_code
 reset
-op
-let idd_pick_na = -i(vsup)*1e9
-print idd_pick_na
 ac dec 40 10 100k
-wrdata trim_pick.dat v(outp,outn)
+wrdata trim_120.dat v(outp,outn)
+alterparam vdd = 1.08
+reset
+ac dec 40 10 100k
+wrdata trim_108.dat v(outp,outn)
+alterparam vdd = 1.32
+reset
+ac dec 40 10 100k
+wrdata trim_132.dat v(outp,outn)
 
-* same code over temperature; the supply current shows that each step took
+* same code over temperature at the corner's supply; the supply current shows that each step took
+alterparam vdd = $&vdd_corner
+reset
+op
+let idd_27c_na = -i(vsup)*1e9
+print idd_27c_na
+ac dec 40 10 100k
+wrdata trim_27c.dat v(outp,outn)
 option temp=0
 op
 let idd_0c_na = -i(vsup)*1e9
 print idd_0c_na
 ac dec 40 10 100k
 wrdata trim_0c.dat v(outp,outn)
-
 option temp=70
 op
 let idd_70c_na = -i(vsup)*1e9
 print idd_70c_na
 ac dec 40 10 100k
 wrdata trim_70c.dat v(outp,outn)
-
-* same code over the supply range at 27 C
-option temp=27
-alterparam vdd = 1.08
-reset
-op
-let idd_108_na = -i(vsup)*1e9
-print idd_108_na
-ac dec 40 10 100k
-wrdata trim_108.dat v(outp,outn)
-
-alterparam vdd = 1.32
-reset
-op
-let idd_132_na = -i(vsup)*1e9
-print idd_132_na
-ac dec 40 10 100k
-wrdata trim_132.dat v(outp,outn)
 .endc
 .end
