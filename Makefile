@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCK_BENCHES := bias trimleak ota cmfb cmstep buffer
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/ngspice
 
-.PHONY: all tables gmid test signoff check sim review demo clean
+.PHONY: all tables gmid test signoff check sim review demo noise-split clean
 
 all: tables
 
@@ -47,3 +47,7 @@ demo:
 
 clean:
 	rm -rf build spec
+
+noise-split:
+	signoff sim $(CONFIG) noise --corner tt
+	$(PYTHON) tools/noise_split.py build/signoff/asclowpass.sim.noise/spec/noise/tt/noise_split.txt

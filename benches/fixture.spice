@@ -1,5 +1,5 @@
 * asclowpass testbench fixture: supply, pins, source impedances and sampling loads
-.param vdd=1.2 code=7 tramp=100u ten=200u
+.param vdd=1.2 code=7 tramp=100u ten=200u vcm_step=0 tstep=1
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 
@@ -8,7 +8,7 @@ vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vmid mid 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})
 
 * common-mode reference through its source resistance
-vvcm vcm_src 0 dc 0.4 pwl(0 0 {tramp} 0.4)
+vvcm vcm_src 0 dc 0.4 pwl(0 0 {tramp} 0.4 {tstep} 0.4 {tstep+1u} {0.4+vcm_step})
 rvcm vcm_src vcm 10k
 
 * enable and trim as CMOS levels, 1 us edges through 1 kOhm

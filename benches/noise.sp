@@ -9,8 +9,9 @@ vn inn_src mid dc 0 ac -0.5
 op
 let idd_na = -i(vsup)*1e9
 print idd_na
-noise v(outp,outn) vp dec 20 1 1k
+noise v(outp,outn) vp dec 20 1 1k 1
 let out_uvrms = onoise_total*1e6
 print out_uvrms
+print all > noise_split.txt
 .endc
 .end

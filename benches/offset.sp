@@ -10,7 +10,8 @@ vn inn_src mid dc 0
 
 .control
 run
-meas tran vout_diff avg v(outp,outn) from=10m to=12m
+let vout_diff_v = v(outp) - v(outn)
+meas tran vout_diff avg vout_diff_v from=10m to=12m
 meas tran idd_avg avg i(vsup) from=10m to=12m
 let vos_mv = vout_diff*1e3
 let idd_ua = -idd_avg*1e6

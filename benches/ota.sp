@@ -60,7 +60,8 @@ let vs_g3_mv = 1e3*v(xg3.s)
 let vs_g1_mv = 1e3*v(xg1.s)
 let vout_cm_g3_mv = 1e3*(v(outp3) + v(outn3))/2
 let vout_cm_g1_mv = 1e3*(v(outp1) + v(outn1))/2
-print vs_g3_mv vs_g1_mv vsd1_mv vsd2_mv vout_cm_g3_mv vout_cm_g1_mv
+let vsd_mv = min(vsd1_mv, vsd2_mv)
+print vs_g3_mv vs_g1_mv vsd1_mv vsd2_mv vsd_mv vout_cm_g3_mv vout_cm_g1_mv
 print idd_na bench_idd_na
 
 * differential input at 1 Hz: short-circuit output current and input current

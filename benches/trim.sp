@@ -9,33 +9,33 @@ vn inn_src mid dc 0 ac -0.5
 set wr_vecnames
 set wr_singlescale
 op
-let vdd_corner = v(vdd)
+let vdd_op = v(vdd)
+set vdd_corner = "$&vdd_op"
 
 * search at the nominal supply: every code, keep the one nearest 1 kHz
+* Loop state lives in variables, because vectors die with each new plot.
 alterparam vdd = 1.2
-let best_code = -1
-let best_error = 1e30
-let code_index = 0
-while code_index < 16
-  alterparam code = $&code_index
+set best_code = -1
+set best_error = 1e30
+foreach code_index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code_index
   reset
   ac dec 20 10 100k
+  let gain_diff = db(v(outp) - v(outn))
   let f_search = -1
-  meas ac gain_low find vdb(outp,outn) at=10
+  meas ac gain_low find gain_diff at=10
   let level = gain_low - 3.0103
-  meas ac f_search when vdb(outp,outn)=$&level fall=1
+  meas ac f_search when gain_diff=$&level fall=1
   let error = abs(f_search - 1000)
-  if error < best_error
-    let best_error = error
-    let best_code = code_index
+  if error < $best_error
+    set best_error = "$&error"
+    set best_code = $code_index
   end
-  let code_index = code_index + 1
 end
-let code = best_code
-print code
+echo code = $best_code
 
 * picked code over the supply range at 27 C
-alterparam code = $&best_code
+alterparam code = $best_code
 reset
 ac dec 40 10 100k
 wrdata trim_120.dat v(outp,outn)
@@ -49,7 +49,7 @@ ac dec 40 10 100k
 wrdata trim_132.dat v(outp,outn)
 
 * same code over temperature at the corner's supply; the supply current shows that each step took
-alterparam vdd = $&vdd_corner
+alterparam vdd = $vdd_corner
 reset
 op
 let idd_27c_na = -i(vsup)*1e9

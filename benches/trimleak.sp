@@ -49,5 +49,7 @@ let i_unit_na = i(vota)*1e9 - $i_code0
 let leak_pct = 100*$leak_all/unit_on
 echo "i_unit_na = $&i_unit_na"
 echo "leak_pct = $&leak_pct"
+let leak_unit_pct = leak_pct/15
+echo "leak_unit_pct = $&leak_unit_pct"
 .endc
 .end

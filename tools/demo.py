@@ -55,7 +55,7 @@ def main(argv):
     axis.axvline(cutoff, color="gray", linestyle=":")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title(f"asclowpass at tt, 1.2 V, 27 C, code 7: f-3dB = {cutoff:.0f} Hz (schematic)")
+    axis.set_title(f"tt, 1.2 V, 27 C, code 7 (schematic): f-3dB = {cutoff:.0f} Hz", fontsize=10)
     axis.set_ylim(-80, 10)
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
