@@ -1,13 +1,14 @@
 * buffer: sf_buffer gain, pole, operating point, headroom and noise into 2 pF loads
+.include ../ip/ptat_ref.spice
+.include ../ip/trim_mirror.spice
 .include ../ip/sf_buffer.spice
 
-* supply, with the buffer's own current sensed apart from the master
-vdd vdd 0 {vdd}
-vidd vdd vdd_buffer 0
+.include pins.spice
 
-* PB master carrying an untrimmed PTAT 15 nA at 27 C
-xmaster pb pb vdd vdd sg13_lv_pmos w=1u l=20u ng=1
-bmaster pb 0 i=15n*(temper+273.15)/300.15
+* PB_FIX from the IP's own bias blocks, code 7; the buffer's current is sensed apart
+vidd vdd vdd_buffer 0
+xref vdd 0 en iref ptat_ref
+xtrim vdd 0 iref trim0 trim1 trim2 trim3 pb_ota pb_in pb trim_mirror
 
 * inputs at the internal common mode through 10 kOhm
 vcm cm 0 0.40

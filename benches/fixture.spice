@@ -1,27 +1,5 @@
-* asclowpass testbench fixture: supply, pins, source impedances and sampling loads
-.param vdd=1.2 code=7 tramp=100u ten=200u vcm_step=0 tstep=1
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
-
-* supply ramp, mid-supply for the signal source
-vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-vmid mid 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})
-
-* common-mode reference through its source resistance
-vvcm vcm_src 0 dc 0.4 pwl(0 0 {tramp} 0.4 {tstep} 0.4 {tstep+1u} {0.4+vcm_step})
-rvcm vcm_src vcm 10k
-
-* enable and trim as CMOS levels, 1 us edges through 1 kOhm
-ven en_src 0 dc {vdd} pwl(0 0 {ten} 0 {ten+1u} {vdd})
-ren en_src en 1k
-vt0 t0_src 0 dc {b0*vdd} pwl(0 0 {tramp} {b0*vdd})
-vt1 t1_src 0 dc {b1*vdd} pwl(0 0 {tramp} {b1*vdd})
-vt2 t2_src 0 dc {b2*vdd} pwl(0 0 {tramp} {b2*vdd})
-vt3 t3_src 0 dc {b3*vdd} pwl(0 0 {tramp} {b3*vdd})
-rt0 t0_src trim0 1k
-rt1 t1_src trim1 1k
-rt2 t2_src trim2 1k
-rt3 t3_src trim3 1k
+* asclowpass testbench fixture: the IP on its pins, source impedances and sampling loads
+.include pins.spice
 
 * signal source impedance, 10 kOhm a side
 rsp inp_src inp 10k

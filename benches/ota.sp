@@ -1,31 +1,27 @@
 * asclowpass ota: transconductance, input capacitance, headroom and output conductance of one OTA
+.include ../ip/ptat_ref.spice
+.include ../ip/trim_mirror.spice
 .include ../ip/ota.spice
 .include ../ip/cmfb.spice
 
-vsup vdd 0 {vdd}
+.include pins.spice
 
-* bias masters, 1/20 um like the one in trim_mirror
-* G1's tail carries 7.7% more current than G3's
-ibo pbo 0 15n
-xmo pbo pbo vdd vdd sg13_lv_pmos w=1u l=20u
-ibi pbi 0 16.155n
-xmi pbi pbi vdd vdd sg13_lv_pmos w=1u l=20u
-ibf pbf 0 15n
-xmf pbf pbf vdd vdd sg13_lv_pmos w=1u l=20u
-vvcm vcm 0 0.4
+* bias from the IP's own blocks, code 7; G1's PB_IN carries 7.7% more current than PB_OTA
+xref vdd 0 en iref ptat_ref
+xtrim vdd 0 iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
 
 * G3 case: inputs at the 0.40 V internal common mode, supply current measured on its own
 vp3 inp3 0 dc 0.4 ac 0
 vn3 inn3 0 dc 0.4 ac 0
 vsup3 vdd vdd3 0
-xg3 vdd3 0 inp3 inn3 outp3 outn3 pbo cmc3 ota
-xcm3 vdd 0 outp3 outn3 vcm pbf cmc3 cmfb
+xg3 vdd3 0 inp3 inn3 outp3 outn3 pb_ota cmc3 ota
+xcm3 vdd 0 outp3 outn3 vcm pb_fix cmc3 cmfb
 
 * G1 case: inputs at VDD/2
 vp1 inp1 0 dc {vdd/2} ac 0
 vn1 inn1 0 dc {vdd/2} ac 0
-xg1 vdd 0 inp1 inn1 outp1 outn1 pbi cmc1 ota
-xcm1 vdd 0 outp1 outn1 vcm pbf cmc1 cmfb
+xg1 vdd 0 inp1 inn1 outp1 outn1 pb_in cmc1 ota
+xcm1 vdd 0 outp1 outn1 vcm pb_fix cmc1 cmfb
 
 * integrating caps as in the filter, and 1 F fixtures that short the outputs above 1 mHz
 * The fixtures are open at DC, so the CMFB still sets the output common mode.

@@ -25,9 +25,10 @@ this table, unless a row says otherwise.
        gives far less g_mb per ampere, so f_-3dB would fall to about half and the trim would run
        out of code.
      - serious
-     - Measure g_mb of the pair at its own V_SB before sizing. The 15/15 um device gives
-       g_mb = 82 nS at 15 nA with the bulk at 0.40 V, (n-1)/n = 0.154. The caps and I_B were set
-       from that.
+     - Measure g_mb of the pair at its own V_SB before sizing. The planned 15/15 um device gives
+       g_mb = 82 nS at 15 nA with the bulk at 0.40 V, (n-1)/n = 0.154, and the 10/30 um device
+       that was built (see DR-7) gives 73.8 nS. I_B stayed at 15 nA, and the caps were sized from
+       the OTA's simulated G of 36.4 nS.
      - ``make tables`` (tools/gmid.sp) writes tools/gmid/pair.txt at tt, ss and ff, and the
        sign-off's rebuilt check compares it with the committed copy. Trim codes: 7 (tt), 11 (ss),
        4 (ff), none at an end. Supply current 0.424 uA at tt.

@@ -11,20 +11,30 @@
 xref VDD VSS EN IREF ptat_ref
 xtrim VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX trim_mirror
 
+* integrators and buffer, each CMFB sensing its own node
+xcore VDD VSS INP INN OUTP OUTN VCM PB_OTA PB_IN PB_FIX XP XN YP YN XP XN YP YN gmc_core
+.ends asclowpass
+
+* The CMFB sense inputs (SXP SXN SYP SYN) are ports of their own, tied to X and Y in the top,
+* so that the cmfb testbench can break each common-mode loop in this very netlist.
+.subckt gmc_core VDD VSS INP INN OUTP OUTN VCM PB_OTA PB_IN PB_FIX XP XN YP YN SXP SXN SYP SYN
+
 * first integrator X: G1 from the input, G3 feedback from Y
 xg1 VDD VSS INP INN XP XN PB_IN CMCX ota
 xg3 VDD VSS YN YP XP XN PB_OTA CMCX ota
-xcmx VDD VSS XP XN VCM PB_FIX CMCX cmfb
+xcmx VDD VSS SXP SXN VCM PB_FIX CMCX cmfb
 
 * second integrator Y: G2 from X, G4 damping
 xg2 VDD VSS XP XN YP YN PB_OTA CMCY ota
 xg4 VDD VSS YN YP YP YN PB_OTA CMCY ota
-xcmy VDD VSS YP YN VCM PB_FIX CMCY cmfb
+xcmy VDD VSS SYP SYN VCM PB_FIX CMCY cmfb
 
 * output buffer
 xbuf VDD VSS YP YN OUTP OUTN PB_FIX sf_buffer
 
 * C1 at X: floating halves with swapped plates, grounded parts for the CM loop
+* Sized for 1.00 kHz with G = 36.4 nS: the floating halves are 4.6% above the formula value
+* because G lags 2.4 degrees at 1 kHz, which raises Q and f_-3dB.
 xc1a XP XN cap_cmim w=50.6u l=50.6u
 xc1b XN XP cap_cmim w=50.6u l=50.6u
 xc1p XP VSS cap_cmim w=26u l=26u
@@ -43,4 +53,4 @@ cwyp YP VSS 30f
 cwyn YN VSS 30f
 cwcx CMCX VSS 10f
 cwcy CMCY VSS 10f
-.ends asclowpass
+.ends gmc_core

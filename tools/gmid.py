@@ -28,17 +28,21 @@ def run(corner, folder):
     return done.stdout
 
 
+PAIRS = (("15/15", "0.60"), ("15/15", "0.40"), ("10/30", "0.60"), ("10/30", "0.40"))
+
+
 def pair_rows(log, corner):
     rows = []
     for temp, block in re.findall(r"pair temp (\d+)\n(.*?)(?=pair temp|\Z)", log, re.S):
-        numbers = [float(value) for value in re.findall(r"=\s*(\S+)", block)[:8]]
-        if len(numbers) != 8:
+        numbers = [float(value) for value in re.findall(r"=\s*(\S+)", block)[:4 * len(PAIRS)]]
+        if len(numbers) != 4 * len(PAIRS):
             sys.exit(f"pair results missing at {corner}, {temp} C")
-        for bulk, (source, gm, gmb, gds) in (("0.60", numbers[:4]), ("0.40", numbers[4:])):
+        for index, (size, bulk) in enumerate(PAIRS):
+            source, gm, gmb, gds = numbers[4 * index:4 * index + 4]
             slope = gmb / (gm + gmb + gds)
-            rows.append(f"{corner:6s} {temp:>4s} {bulk:>6s} {source:8.4f} {gm * 1e9:8.2f} {gmb * 1e9:8.2f} {gmb / gm:8.4f} {slope:8.4f}\n")
-    if len(rows) != 2 * len(TEMPS):
-        sys.exit(f"expected {2 * len(TEMPS)} pair rows at {corner}, found {len(rows)}")
+            rows.append(f"{corner:6s} {temp:>4s} {size:>6s} {bulk:>6s} {source:8.4f} {gm * 1e9:8.2f} {gmb * 1e9:8.2f} {gmb / gm:8.4f} {slope:8.4f}\n")
+    if len(rows) != len(PAIRS) * len(TEMPS):
+        sys.exit(f"expected {len(PAIRS) * len(TEMPS)} pair rows at {corner}, found {len(rows)}")
     return rows
 
 
@@ -62,8 +66,8 @@ def main(argv):
     out = Path(argv[0]) if argv else HERE / "gmid"
     out.mkdir(parents=True, exist_ok=True)
     pair = [BANNER.format(corner="tt, ss, ff"),
-            "# bulk-driven pair device 15/15 um, gate at VSS, drain at 0.1 V, 15 nA\n",
-            "# corner temp  bulk_V    VS_V    gm_nS   gmb_nS  gmb_gm  (n-1)/n\n"]
+            "# bulk-driven pair device (planned 15/15 um, built 10/30 um), gate at VSS, drain at 0.1 V, 15 nA\n",
+            "# corner temp  W/L_um bulk_V    VS_V    gm_nS   gmb_nS  gmb_gm  (n-1)/n\n"]
     for corner in ("tt", "ss", "ff"):
         with tempfile.TemporaryDirectory() as name:
             folder = Path(name)

@@ -17,20 +17,26 @@ xp3 dp gp 0 0 sg13_lv_pmos w=5u l=2u
 xp4 dp gp 0 0 sg13_lv_pmos w=5u l=5u
 xp5 dp gp 0 0 sg13_lv_pmos w=5u l=10u
 
-* bulk-driven pair device: 15/15 um, gate at VSS, drain at 0.1 V, 15 nA tail share
-* bulk at VDD/2 (G1) and at the 0.40 V internal common mode (G2 to G4)
+* bulk-driven pair device, gate at VSS, drain at 0.1 V, 15 nA tail share: the planned 15/15 um
+* and the 10/30 um of the OTA, bulk at VDD/2 (G1) and at the 0.40 V internal common mode (G2 to G4)
 vbh bh 0 0.6
 vbl bl 0 0.4
 vdpair dpair 0 0.1
 ith 0 sh 15n
 itl 0 sl 15n
+irh 0 rh 15n
+irl 0 rl 15n
 xqh dpair 0 sh bh sg13_lv_pmos w=15u l=15u
 xql dpair 0 sl bl sg13_lv_pmos w=15u l=15u
+xrh dpair 0 rh bh sg13_lv_pmos w=10u l=30u
+xrl dpair 0 rl bl sg13_lv_pmos w=10u l=30u
 
 * device quantities for wrdata
-.save v(gn) v(gp) v(sh) v(sl)
+.save v(gn) v(gp) v(sh) v(sl) v(rh) v(rl)
 .save @n.xqh.nsg13_lv_pmos[ids] @n.xqh.nsg13_lv_pmos[gm] @n.xqh.nsg13_lv_pmos[gmb] @n.xqh.nsg13_lv_pmos[gds]
 .save @n.xql.nsg13_lv_pmos[ids] @n.xql.nsg13_lv_pmos[gm] @n.xql.nsg13_lv_pmos[gmb] @n.xql.nsg13_lv_pmos[gds]
+.save @n.xrh.nsg13_lv_pmos[ids] @n.xrh.nsg13_lv_pmos[gm] @n.xrh.nsg13_lv_pmos[gmb] @n.xrh.nsg13_lv_pmos[gds]
+.save @n.xrl.nsg13_lv_pmos[ids] @n.xrl.nsg13_lv_pmos[gm] @n.xrl.nsg13_lv_pmos[gmb] @n.xrl.nsg13_lv_pmos[gds]
 .save @n.xn1.nsg13_lv_nmos[ids] @n.xn1.nsg13_lv_nmos[gm] @n.xn1.nsg13_lv_nmos[gmb] @n.xn1.nsg13_lv_nmos[gds]
 .save @n.xn2.nsg13_lv_nmos[ids] @n.xn2.nsg13_lv_nmos[gm] @n.xn2.nsg13_lv_nmos[gmb] @n.xn2.nsg13_lv_nmos[gds]
 .save @n.xn3.nsg13_lv_nmos[ids] @n.xn3.nsg13_lv_nmos[gm] @n.xn3.nsg13_lv_nmos[gmb] @n.xn3.nsg13_lv_nmos[gds]
@@ -65,6 +71,8 @@ foreach t 0 27 70
   echo pair temp $t
   print v(sh) @n.xqh.nsg13_lv_pmos[gm] @n.xqh.nsg13_lv_pmos[gmb] @n.xqh.nsg13_lv_pmos[gds]
   print v(sl) @n.xql.nsg13_lv_pmos[gm] @n.xql.nsg13_lv_pmos[gmb] @n.xql.nsg13_lv_pmos[gds]
+  print v(rh) @n.xrh.nsg13_lv_pmos[gm] @n.xrh.nsg13_lv_pmos[gmb] @n.xrh.nsg13_lv_pmos[gds]
+  print v(rl) @n.xrl.nsg13_lv_pmos[gm] @n.xrl.nsg13_lv_pmos[gmb] @n.xrl.nsg13_lv_pmos[gds]
 end
 .endc
 .end

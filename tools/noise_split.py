@@ -40,7 +40,7 @@ def main(argv):
     print(f"total {total * 1e6:.1f} uVrms from 1 Hz to 1 kHz; the devices below add up to {100 * accounted / total**2:.1f}% of its power")
     blocks = defaultdict(float)
     for name, value in rows:
-        blocks[".".join(name.split(".")[:2])] += value
+        blocks[name.rsplit(".", 1)[0]] += value
     print(f"{'block':28s} {'uVrms':>7s} {'share %':>8s}")
     for name, value in sorted(blocks.items(), key=lambda item: -item[1]):
         print(f"{name:28s} {value ** 0.5 * 1e6:7.1f} {100 * value / total**2:8.1f}")
