@@ -115,3 +115,13 @@ Noise split counted twice
    is not the power sum of its sources, so adding the unsuffixed lines gave 170% of the total.
    tools/noise_split.py adds each device's sources in power, each once, and the shares then add
    up to 100.0%.
+
+Open points
+-----------
+
+Current with EN low
+   EN low stops the reference, but the three NMOS master sinks in trim_mirror still leak at
+   V_GS = 0, so the bias blocks draw 12.3 nA at ff, 70 C, 1.32 V (0.83 nA at tt, bias bench,
+   idd_off_na). trim_mirror has no EN port to cut them. The EN-low operating point at ss also
+   converges only through ngspice's transient fallback, so that figure is printed but no row
+   holds it. The item stands in signoff/pending.
