@@ -7,9 +7,9 @@ changed in four places: trim_mirror gained the PB_IN output for G1, the measured
 replaced the planning value, the OTA's output branches carry I_B + I_s, and the trim bench holds
 its code over temperature and supply. The changed plan went to a fresh reviewer with the
 specification alone, whose findings are CR-1 to CR-4. SR-1 and SR-2 are two cases from a second
-reading of the plan. Every result below is from a schematic simulation (no layout exists yet),
-made with ``signoff sim signoff/asclowpass.toml BENCH --corner C`` on the commit that carries
-this table, unless a row says otherwise.
+reading of the plan. Every result below is from a schematic simulation (no layout exists yet):
+the sign-off run inside .ci/run on the commit that carries this table, and for the noise split
+``make noise-split`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ this table, unless a row says otherwise.
      - The bulk and well capacitance of a wide pair loads X and Y, lowers f_-3dB and raises Q.
      - minor
      - Pair devices of 10/30 um (300 um^2). Their input capacitance is counted in C1 and C2.
-     - ota bench, cin_ff: 352 fF (G3 case) and 335 fF (G1 case) at tt, 349 and 358 fF at ss and
+     - ota bench, cin_ff: 352 fF (G3 case) and 335 fF (G1 case) at tt, 348 and 359 fF at ss and
        ff. The n-well part (90 fF an input) is an estimated wire load, since the MOS model leaves
        the well out.
    * - DR-4
@@ -62,8 +62,8 @@ this table, unless a row says otherwise.
        CMC leaves about 12 degrees of phase margin.
      - serious
      - Grounded cap_cmim of 1 pF a side at X and 0.5 pF a side at Y, nothing at CMC.
-     - cmfb bench (locked row cmfb_stability): 70.2 (tt), 70.9 (ss), 68.7 (ff) degrees, unity
-       gain at 13 to 15 kHz. cmstep bench (row cm_step) at tt: 1.27% overshoot, settled to 1%
+     - cmfb bench (locked row cmfb_stability): 70.2 (tt), 72.2 (ss), 67.1 (ff) degrees, unity
+       gain at 11 to 18 kHz. cmstep bench (row cm_step) at tt: 1.27% overshoot, settled to 1%
        in 44 us.
    * - DR-6
      - A configuration of kind models runs no DRC, LVS or extraction, so the drawn OTA and its
@@ -77,8 +77,8 @@ this table, unless a row says otherwise.
        drain and the pair leaves saturation.
      - minor
      - Pair W/L of 1/3 and a 1/21 um level shifter.
-     - ota bench, row pair_saturation (at least 4 U_T at 70 C, 118 mV): 214 (tt), 284 (ss),
-       129 (ff) mV.
+     - ota bench, row pair_saturation (at least 4 U_T at 70 C, 118 mV): 214 (tt), 283 (ss),
+       130 (ff) mV.
    * - CR-1
      - Four low-gm/ID output-source gates on CMC (1.7 to 4.7 pF) put the CMC pole at 15 to
        41 kHz, on the loop's unity-gain frequency.
@@ -102,7 +102,7 @@ this table, unless a row says otherwise.
      - Kept at 13:14 (1.0769), because the simulated G1/G3 at that ratio is within 0.2 dB at every
        corner. The -3 dB frequency is taken against the low-frequency gain (pytest case with a
        gain of 2.5).
-     - ota bench, row g1_g3_match (within 0.3 dB): -0.12 (tt), +0.08 (ss), -0.20 (ff) dB.
+     - ota bench, row g1_g3_match (within 0.3 dB): -0.12 (tt), +0.09 (ss), -0.21 (ff) dB.
        lowpass bench pass gain: -0.10 (tt), +0.07 (ss), -0.11 (ff) dB.
    * - CR-4
      - Holding the code over the supply has no budget, and picking it at the corner's own supply

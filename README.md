@@ -64,13 +64,13 @@ bench does not exist yet.
 | f3db_trimmed: -3 dB frequency at 27 C, picked code | 950 to 1050 Hz | 994.0 Hz (code 7) | 994.6 Hz (code 11) | 1023.2 Hz (code 4) | met | schematic OTA, not extracted |
 | f3db_drift: 0 to 70 C at the 27 C code | at most 10% | 2.37% | 2.68% | 1.58% | met | schematic |
 | thd: 60 mVpp at 250 Hz | at most 1% | 0.050% | 0.071% | 0.036% | met | schematic |
-| thd_100mvpp (stretch) | at most 1% | 0.139% | 0.197% | 0.099% | met | schematic |
+| thd_100mvpp (stretch) | at most 1% | 0.138% | 0.197% | 0.099% | met | schematic |
 | noise: 1 Hz to 1 kHz | at most 300 uVrms | 184.9 uVrms | 184.4 uVrms | 189.1 uVrms | met | schematic |
 | noise_200uv (stretch) | at most 200 uVrms | 184.9 uVrms | 184.4 uVrms | 189.1 uVrms | met | schematic |
 | offset: sigma, 30 fixed-seed samples | at most 20 mV | 8.36 mV | | | met | schematic |
 | supply_current: 1.2 V, 27 C | at most 0.6 uA | 0.424 uA | | | met | schematic |
 | startup: ramp to 1% settling | at most 20 ms | 2.36 ms | 2.76 ms | 1.89 ms | met | schematic |
-| cmfb_stability: worse CM loop | at least 45 deg | 70.2 deg | 70.9 deg | 68.7 deg | met | schematic |
+| cmfb_stability: worse CM loop | at least 45 deg | 70.2 deg | 72.2 deg | 67.1 deg | met | schematic |
 | model_agreement | at most 5% | none | none | none | open | model not built |
 
 f3db_trimmed is the -3 dB frequency furthest from 1 kHz over 1.08, 1.2 and 1.32 V, with the code
@@ -82,8 +82,8 @@ run:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| pair_saturation: V_S - V_D of the pair | at least 118 mV | 214 mV | 284 mV | 129 mV |
-| g1_g3_match: G1 against G3 | within 0.3 dB | -0.12 dB | +0.08 dB | -0.20 dB |
+| pair_saturation: V_S - V_D of the pair | at least 118 mV | 214 mV | 283 mV | 130 mV |
+| g1_g3_match: G1 against G3 | within 0.3 dB | -0.12 dB | +0.09 dB | -0.21 dB |
 | trim_unit_leak: off trim unit against an on unit | at most 1% | 0.03% | 0.003% | 0.70% |
 | bias_supply: I_B from 1.08 to 1.32 V, code held | at most 1% | 0.17% | 0.37% | 0.73% |
 | buffer_headroom: across the buffer's source | at least 150 mV | 506 mV | 321 mV | 708 mV |
@@ -129,7 +129,7 @@ list, signoff/pending.
 | `make tables` | rebuilds the gm/ID tables into build/gmid (`make gmid` renews tools/gmid) |
 
 `.ci/run` installs what it uses, runs `make check` and prints signoff/pending. On this machine (8
-cores) the whole run took 105 s.
+cores) the whole run took 123 s.
 
 ## Layout of the repository
 
