@@ -9,14 +9,11 @@ vp2 p1 mid sin(0 {astop/4} 10k 0 0 0)
 vn1 inn_src n1 sin(0 {-apass/4} 100 0 0 0)
 vn2 n1 mid sin(0 {-astop/4} 10k 0 0 0)
 
-.save v(outp) v(outn) v(inp_src) v(inn_src) i(vsup)
+.save v(outp) v(outn) v(inp_src) v(inn_src)
 .tran 2u 26m 0 4u
 
 .control
 run
-meas tran idd_avg avg i(vsup) from=20m to=26m
-let idd_ua = -idd_avg*1e6
-print idd_ua
 set wr_vecnames
 set wr_singlescale
 wrdata lowpass.dat v(outp) v(outn) v(inp_src) v(inn_src)
