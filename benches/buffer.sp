@@ -10,10 +10,9 @@ vidd vdd vdd_buffer 0
 xref vdd 0 en iref ptat_ref
 xtrim vdd 0 iref trim0 trim1 trim2 trim3 pb_ota pb_in pb trim_mirror
 
-* inputs at the internal common mode through 10 kOhm
-vcm cm 0 0.40
-vinp sp cm dc 0 ac 0.5
-vinn sn cm dc 0 ac -0.5
+* inputs at the internal common mode (VCM of the pins) through 10 kOhm
+vinp sp vcm dc 0 ac 0.5
+vinn sn vcm dc 0 ac -0.5
 rinp sp inp 10k
 rinn sn inn 10k
 
@@ -30,7 +29,7 @@ let idd_na = i(vidd)*1e9
 print vout_cm idd_na
 
 * headroom at the top of the signal swing
-alter vcm dc=0.425
+alter vvcm dc=0.425
 op
 let top = v(outp)
 if v(outn) > top
@@ -38,7 +37,7 @@ if v(outn) > top
 end
 let headroom_mv = (v(vdd) - top)*1e3
 print headroom_mv
-alter vcm dc=0.40
+alter vvcm dc=0.4
 
 ac dec 50 1 10meg
 let response = mag(v(outp) - v(outn))
