@@ -129,7 +129,7 @@ list, signoff/pending.
 | `make tables` | rebuilds the gm/ID tables into build/gmid (`make gmid` renews tools/gmid) |
 
 `.ci/run` installs what it uses, runs `make check` and prints signoff/pending. On this machine (8
-cores) the whole run took 115 s.
+cores) the whole run took 111 s.
 
 ## Layout of the repository
 
