@@ -4,10 +4,17 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
+from scipy.interpolate import CubicSpline, PchipInterpolator
+from scipy.optimize import brentq
 
 # resampling density for tone and thd, enough for harmonics far above the ninth
 POINTS_PER_PERIOD = 512
+
+# -3 dB sweeps: at most an eighth of a decade between the points around the crossing, where a
+# cubic in log frequency is within 0.1% on a second-order response up to Q = 1; the cubic and
+# a monotone interpolant must then agree within 0.5%
+MAX_F3DB_STEP_DECADES = 0.125
+F3DB_AGREEMENT_DECADES = math.log10(1.005)
 
 
 def _finite(name, values):
@@ -98,24 +105,39 @@ def f3db(freq, response):
     freq = _increasing("freq", freq)
     magnitude = np.abs(_finite("response", response))
     _same_length(freq, magnitude)
-    if len(freq) < 3:
-        raise ValueError("f3db needs at least 3 points")
+    if len(freq) < 4:
+        raise ValueError("f3db needs at least 4 points")
     if freq[0] <= 0:
         raise ValueError("frequencies must be positive")
-    if magnitude[0] == 0:
-        raise ValueError("response is zero at the lowest frequency")
+    if magnitude[0] == 0 or not np.all(magnitude > 0):
+        raise ValueError("response is zero at some frequency")
 
-    level = 20 * np.log10(np.maximum(magnitude / magnitude[0], 1e-300))
+    level = 20 * np.log10(magnitude / magnitude[0])
     target = -10 * math.log10(2)
     below = np.nonzero(level < target)[0]
     if below.size == 0:
         raise ValueError("response never falls 3 dB below its value at the lowest frequency")
     index = below[0]
 
-    # interpolate in log frequency and dB between the two points around the crossing
-    low, high = math.log10(freq[index - 1]), math.log10(freq[index])
-    fraction = (level[index - 1] - target) / (level[index - 1] - level[index])
-    return 10 ** (low + fraction * (high - low))
+    # a cubic in log frequency needs two points on each side of the crossing, close enough
+    decade = np.log10(freq)
+    if index < 2 or index + 1 >= len(freq):
+        raise ValueError("the crossing lies within two points of an end of the sweep")
+    widest = float(np.max(np.diff(decade[index - 2:index + 2])))
+    if widest > MAX_F3DB_STEP_DECADES:
+        raise ValueError(
+            f"sweep too coarse at the crossing: {widest:.3g} decades between points, "
+            f"at most {MAX_F3DB_STEP_DECADES} allowed"
+        )
+
+    # two interpolants of different order must agree, or the response bends too sharply
+    crossings = []
+    for shape in (CubicSpline, PchipInterpolator):
+        curve = shape(decade, level)
+        crossings.append(brentq(lambda x: curve(x) - target, decade[index - 1], decade[index]))
+    if abs(crossings[0] - crossings[1]) > F3DB_AGREEMENT_DECADES:
+        raise ValueError("the response bends too sharply near the crossing for this sweep")
+    return float(10 ** crossings[0])
 
 
 def _last_periods(t, v, freq, periods):

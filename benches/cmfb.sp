@@ -2,7 +2,7 @@
 .include ../ip/asclowpass.spice
 .include pins.spice
 
-* bias as in the top, code 7
+* bias as in the top
 xref vdd 0 en iref ptat_ref
 xtrim vdd 0 iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
 
@@ -20,12 +20,17 @@ vix injx 0 dc 0 ac 0
 viy injy 0 dc 0 ac 0
 
 * signal source at mid-supply, 10 kOhm a side, and the sampling loads
-rsp mid inp 10k
-rsn mid inn 10k
+vsp sp mid dc 0 ac 0.5
+vsn sn mid dc 0 ac -0.5
+rsp sp inp 10k
+rsn sn inn 10k
 cop outp 0 2p
 con outn 0 2p
 
 .control
+* The chokes are open above a few mHz, so the search sees the filter with both common-mode
+* loops open. Its differential response does not depend on them.
+.include pick_code.ctl
 op
 let vcm_x_mv = 1e3*(v(xp) + v(xn))/2
 let vcm_y_mv = 1e3*(v(yp) + v(yn))/2

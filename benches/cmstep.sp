@@ -3,13 +3,14 @@
 .include fixture.spice
 .param vcm_step=20m tstep=6m
 
-vp inp_src mid dc 0
-vn inn_src mid dc 0
+vp inp_src mid dc 0 ac 0.5
+vn inn_src mid dc 0 ac -0.5
 
-.save v(xdut.xp) v(xdut.xn) v(xdut.yp) v(xdut.yn)
+.save v(xdut.xp) v(xdut.xn) v(xdut.yp) v(xdut.yn) v(outp) v(outn) v(vdd) i(vsup)
 .tran 1u 6.4m 0 1u
 
 .control
+.include pick_code.ctl
 run
 let cmx = (v(xdut.xp) + v(xdut.xn))/2
 let cmy = (v(xdut.yp) + v(xdut.yn))/2

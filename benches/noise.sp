@@ -1,4 +1,4 @@
-* asclowpass noise: differential output noise from 1 Hz to 1 kHz, mid code
+* asclowpass noise: differential output noise from 1 Hz to 1 kHz, at the picked code
 .include ../ip/asclowpass.spice
 .include fixture.spice
 
@@ -6,6 +6,7 @@ vp inp_src mid dc 0 ac 0.5
 vn inn_src mid dc 0 ac -0.5
 
 .control
+.include pick_code.ctl
 op
 let idd_na = -i(vsup)*1e9
 print idd_na

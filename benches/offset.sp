@@ -2,13 +2,14 @@
 .include ../ip/asclowpass.spice
 .include fixture.spice
 
-vp inp_src mid dc 0
-vn inn_src mid dc 0
+vp inp_src mid dc 0 ac 0.5
+vn inn_src mid dc 0 ac -0.5
 
-.save v(outp) v(outn) i(vsup)
+.save v(outp) v(outn) i(vsup) v(vdd)
 .tran 10u 12m 0 50u
 
 .control
+.include pick_code.ctl
 run
 let vout_diff_v = v(outp) - v(outn)
 meas tran vout_diff avg vout_diff_v from=10m to=12m

@@ -1,10 +1,10 @@
 * asclowpass startup: 1 ms supply ramp with 50 mV differential DC at the input
 .include ../ip/asclowpass.spice
 .include fixture.spice
-.param tramp=1m ten=1m
+.param tramp=1m ten={tramp} vdiff=50m
 
-vp inp_src mid dc 25m
-vn inn_src mid dc -25m
+vp inp_src mid dc {vdiff/2} ac 0.5
+vn inn_src mid dc {-vdiff/2} ac -0.5
 
 .save v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(vdd)
 .tran 10u 30m 0 20u
@@ -12,6 +12,12 @@ vn inn_src mid dc -25m
 .control
 set wr_vecnames
 set wr_singlescale
+
+* the code is picked with the inputs at rest, as the trim bench does
+alterparam vdiff = 0
+.include pick_code.ctl
+alterparam vdiff = 50m
+reset
 run
 wrdata startup.dat v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(vdd)
 .endc

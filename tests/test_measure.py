@@ -77,15 +77,50 @@ def test_f3db_first_crossing_after_peak():
     assert measure.f3db(freq, response) == pytest.approx(1000.0 * 1.4845, rel=0.005)
 
 
+def butterworth(freq, gain=1.0):
+    x = np.asarray(freq) / 1000.0
+    return gain / (1 - x**2 + 1j * math.sqrt(2) * x)
+
+
+def test_f3db_butterworth_uneven_grid():
+    # steps from 0.02 to 0.12 decades, in no order
+    steps = np.random.default_rng(7).uniform(0.02, 0.12, 60)
+    freq = 10 ** (1 + np.concatenate(([0.0], np.cumsum(steps))))
+    assert measure.f3db(freq, butterworth(freq, 0.4)) == pytest.approx(1000.0, rel=0.005)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.03, 0.06, 0.09])
+def test_f3db_butterworth_sparse_grid(offset):
+    # eight points a decade, the coarsest sweep accepted, wherever the points fall
+    freq = 10 ** (1 + offset + np.arange(25) / 8)
+    assert measure.f3db(freq, butterworth(freq)) == pytest.approx(1000.0, rel=0.005)
+
+
+@pytest.mark.parametrize(
+    "freq",
+    [10 ** (1 + np.arange(13) / 4), np.array([10.0, 100.0, 900.0, 1100.0, 10e3])],
+    ids=["four a decade", "gaps beside the crossing"],
+)
+def test_f3db_refuses_coarse_sweep(freq):
+    with pytest.raises(ValueError, match="coarse"):
+        measure.f3db(freq, butterworth(freq))
+
+
+def test_f3db_refuses_crossing_at_the_end():
+    freq = np.logspace(1, 3.05, 40)
+    with pytest.raises(ValueError, match="end of the sweep"):
+        measure.f3db(freq, butterworth(freq))
+
+
 @pytest.mark.parametrize(
     "freq, response",
     [
         ([1.0, 10.0, 100.0], [1.0, 0.99, 0.98]),
         ([1.0, 100.0, 10.0, 1000.0], [1.0, 0.9, 0.5, 0.1]),
-        ([1.0, 10.0], [1.0, 0.1]),
+        ([1.0, 10.0, 100.0], [1.0, 0.5, 0.1]),
         ([1.0, 10.0, 100.0], [1.0, math.nan, 0.1]),
     ],
-    ids=["no crossing", "not increasing", "two points", "nan"],
+    ids=["no crossing", "not increasing", "three points", "nan"],
 )
 def test_f3db_bad_input(freq, response):
     with pytest.raises(ValueError):
