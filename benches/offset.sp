@@ -1,4 +1,4 @@
-* asclowpass offset: differential output with both inputs at mid-supply, after start-up
+* asclowpass offset: differential output and its common mode with both inputs at mid-supply, after start-up
 .include ../ip/asclowpass.spice
 .include fixture.spice
 
@@ -14,8 +14,10 @@ run
 let vout_diff_v = v(outp) - v(outn)
 meas tran vout_diff avg vout_diff_v from=10m to=12m
 meas tran idd_avg avg i(vsup) from=10m to=12m
+let vout_cm_v = (v(outp) + v(outn))/2
+meas tran vout_cm avg vout_cm_v from=10m to=12m
 let vos_mv = vout_diff*1e3
 let idd_ua = -idd_avg*1e6
-print vos_mv idd_ua
+print vos_mv idd_ua vout_cm
 .endc
 .end

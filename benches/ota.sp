@@ -73,7 +73,8 @@ let g1_ns = 1e9*g1
 let g1_g3_db = 20*log10(g1/g3)
 print g_ns g1_ns g1_g3_db
 
-* input capacitance at 1 kHz, differential, wells included
+* input capacitance at 1 kHz, differential
+* The pair's n-well junction is in neither the MOS model nor the extraction, so it is left out here.
 ac lin 1 1k 1k
 let cin_ff = 1e15*imag(-i(vp3) + i(vn3))/2/(2*pi*1k)
 let cin_g1_ff = 1e15*imag(-i(vp1) + i(vn1))/2/(2*pi*1k)

@@ -53,4 +53,14 @@ cwyp YP VSS 30f
 cwyn YN VSS 30f
 cwcx CMCX VSS 10f
 cwcy CMCY VSS 10f
+
+* n-wells of the bulk-driven pairs, 90 fF an OTA input
+* Magic's SG13G2 rules leave the n-well to substrate junction out, so the extracted OTA lacks it.
+* Y drives the inputs of G3 and G4, X and the filter input one OTA each.
+cnwxp XP VSS 90f
+cnwxn XN VSS 90f
+cnwyp YP VSS 180f
+cnwyn YN VSS 180f
+cnwip INP VSS 90f
+cnwin INN VSS 90f
 .ends gmc_core

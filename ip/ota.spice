@@ -46,15 +46,4 @@ xq10 OUTN PB VDD VDD sg13_lv_pmos w=2u l=45u
 xq11 OUTP CMC VDD VDD sg13_lv_pmos w=0.15u l=40u
 xq12 OUTN CMC VDD VDD sg13_lv_pmos w=0.15u l=40u
 
-* estimated wire loads
-* The input loads include the pair's n-well to substrate junction (well about 13 x 33 um), which the MOS model leaves out.
-cwip INP VSS 90f
-cwin INN VSS 90f
-cwop OUTP VSS 5f
-cwon OUTN VSS 5f
-cws S VSS 3f
-cwd1 D1 VSS 2f
-cwd2 D2 VSS 2f
-cwm1 M1 VSS 3f
-cwm2 M2 VSS 3f
 .ends ota

@@ -1,0 +1,233 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+SCRIPT = Path(__file__).parents[1] / "tools" / "layout" / "rules.py"
+
+# GDS numbers from the kit's layer table, written out here so that a wrong map is caught
+LAYERS = {
+    "Activ": (1, 0),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "TopMetal2": (134, 0),
+    "IND": (27, 0),
+}
+
+
+def draw(path, shapes, cell="ota", holes=()):
+    """Write a GDS with rectangles (x1, y1, x2, y2 in um) by layer name."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    for name, boxes in shapes.items():
+        index = layout.layer(*LAYERS[name])
+        for box in boxes:
+            top.shapes(index).insert(db.DBox(*box))
+    for name, outer, inner in holes:
+        ring = db.DPolygon(db.DBox(*outer))
+        ring.insert_hole(db.DBox(*inner))
+        top.shapes(layout.layer(*LAYERS[name])).insert(ring)
+    layout.write(str(path))
+    return path
+
+
+def run(*args):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+
+def tie(x1, y1, x2, y2):
+    return [(x1, y1, x2, y2)]
+
+
+# a tied N+ area and one Metal1 line, the base of every spacing case
+BASE = {
+    "Activ": [(0, 0, 1, 10), (3, 0, 13, 14)],
+    "pSD": [(-0.5, -0.5, 1.5, 10.5)],
+    "Metal1": [(0, -20, 0.5, -10)],
+}
+
+
+def with_base(**extra):
+    shapes = {name: list(boxes) for name, boxes in BASE.items()}
+    for name, boxes in extra.items():
+        shapes.setdefault(name, []).extend(boxes)
+    return shapes
+
+
+# clean layout
+
+def test_clean_layout(tmp_path):
+    shapes = with_base(
+        # an n-well with an N+ tap and a P+ device, far from the substrate tie
+        NWell=[(30, 0, 60, 20)],
+        Activ=[(40, 5, 41, 6), (50, 5, 52, 8)],
+        pSD=[(49.5, 4.5, 52.5, 8.5)],
+        # Metal1: 0.23 um beside a 1 um line passes the 0.22 um rule
+        Metal1=[(0, 20, 5, 21), (0, 21.23, 5, 21.39)],
+        # Metal2: 0.25 um beside a wide line, and 0.22 um between two 0.35 um lines
+        Metal2=[(0, 30, 5, 31), (0, 31.25, 5, 31.5), (10, 30, 15, 30.35), (10, 30.57, 15, 30.92)],
+        # Metal3: 0.22 um over a run of only 0.8 um
+        Metal3=[(0, 40, 5, 41), (2, 41.22, 2.8, 41.5)],
+        TopMetal2=[(0, 50, 60, 56), (0, 61.5, 60, 67.5)],
+    )
+    found = figures(run(draw(tmp_path / "clean.gds", shapes)))
+
+    # the far corner (13, 14) sees the tie's corner (1, 10)
+    assert found["tie_distance_um"] == pytest.approx(math.hypot(12, 4), abs=0.01)
+    assert found["tie_violations"] == 0
+    assert found["wide_spacing_violations"] == 0
+
+
+def test_guard_ring(tmp_path):
+    shapes = {"Activ": [(5, 5, 25, 25)], "Metal1": [(0, -20, 0.5, -10)]}
+    holes = [("Activ", (0, 0, 30, 30), (1, 1, 29, 29)), ("pSD", (-0.5, -0.5, 30.5, 30.5), (1.5, 1.5, 28.5, 28.5))]
+    found = figures(run(draw(tmp_path / "ring.gds", shapes, holes=holes)))
+
+    # the centre of the N+ area is 14 um from the ring's inner edge
+    assert found["tie_distance_um"] == pytest.approx(14.0, abs=0.01)
+    assert found["tie_violations"] == 0
+
+
+# LU.b
+
+def test_far_tie(tmp_path):
+    shapes = {
+        "Activ": [(0, 0, 1, 2), (5, 0, 26, 2), (28, 0, 30, 2)],
+        # the P+ area beside the far end lies in an n-well, so it is no tie
+        "pSD": [(-0.5, -0.5, 1.5, 2.5), (27.5, -0.5, 30.5, 2.5)],
+        "NWell": [(27, -5, 40, 7)],
+        "Metal1": [(0, -20, 0.5, -10)],
+    }
+    result = run(draw(tmp_path / "far.gds", shapes))
+    found = figures(result)
+
+    # 4 um from the tie at its near end, 25 um at its far end
+    assert found["tie_distance_um"] == pytest.approx(25.0, abs=0.1)
+    assert found["tie_violations"] == 1
+    assert found["wide_spacing_violations"] == 0
+    assert "LU.b violation" in result.stdout
+
+
+# wide-line spacing
+
+@pytest.mark.parametrize(
+    "layer, line, neighbour, expected",
+    [
+        ("Metal2", (0, 30, 5, 31), (0, 31.2, 5, 31.5), 1),
+        ("Metal1", (0, 30, 5, 31), (0, 31.21, 5, 31.5), 1),
+        ("Metal1", (0, 30, 5, 31), (0, 31.23, 5, 31.5), 0),
+        ("Metal3", (0, 30, 5, 31), (0, 31.23, 5, 31.5), 1),
+        ("Metal2", (0, 30, 5, 30.35), (0, 30.55, 5, 30.9), 0),
+        ("Metal2", (0, 30, 5, 30.5), (0, 30.72, 5, 31), 1),
+        ("Metal1", (0, 30, 5, 30.4), (0, 30.6, 5, 31), 1),
+        ("Metal3", (0, 30, 1.5, 31), (0, 31.22, 1.5, 31.5), 1),
+        ("Metal4", (0, 30, 12, 42), (0, 42.5, 12, 43), 1),
+        ("Metal4", (0, 30, 12, 42), (0, 42.5, 9, 43), 0),
+        ("Metal4", (0, 30, 12, 38), (0, 38.5, 12, 39), 0),
+        ("TopMetal2", (0, 50, 60, 56), (0, 60, 60, 66), 1),
+        ("TopMetal2", (0, 50, 60, 56), (0, 60, 45, 66), 0),
+        ("TopMetal2", (0, 50, 60, 54), (0, 58, 60, 62), 0),
+    ],
+    ids=["metal2 0.20", "metal1 0.21", "metal1 0.23", "metal3 0.23", "metal2 narrow",
+         "metal2 0.5 wide", "metal1 0.4 wide", "metal3 run 1.5 um", "metal4 0.5 beside 12 um",
+         "metal4 run 9 um", "metal4 8 um wide", "topmetal2 4", "topmetal2 run 45 um",
+         "topmetal2 4 um wide"],
+)
+def test_wide_spacing(tmp_path, layer, line, neighbour, expected):
+    shapes = with_base(**{layer: [line, neighbour]})
+    result = run(draw(tmp_path / "wide.gds", shapes))
+    found = figures(result)
+
+    assert found["wide_spacing_violations"] == expected
+    assert found["tie_violations"] == 0
+    assert len(re.findall(rf"violation: {layer} space", result.stdout)) == expected
+
+
+def test_wide_pair_counts_once(tmp_path):
+    # two wide lines flag the same gap from both sides
+    shapes = with_base(Metal2=[(0, 30, 5, 31), (0, 31.2, 5, 32.2)])
+    result = run(draw(tmp_path / "pair.gds", shapes))
+    assert figures(result)["wide_spacing_violations"] == 1
+    assert "M2.e violation: Metal2 space 0.200 um, needs 0.24 um" in result.stdout
+
+
+def test_topmetal2_inductor_exempt(tmp_path):
+    shapes = with_base(TopMetal2=[(0, 50, 60, 56), (0, 60, 60, 66)], IND=[(-5, 45, 65, 70)])
+    assert figures(run(draw(tmp_path / "ind.gds", shapes)))["wide_spacing_violations"] == 0
+
+
+# inputs that can't be measured
+
+def test_missing_file(tmp_path):
+    result = run(tmp_path / "absent.gds")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_missing_cell(tmp_path):
+    result = run(draw(tmp_path / "clean.gds", BASE), "--cell", "nocell")
+    assert result.returncode != 0
+    assert "no cell named nocell" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_unreadable_file(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a stream file\n" * 8)
+    result = run(path)
+    assert result.returncode != 0
+    assert "can't read" in result.stderr
+
+
+def test_missing_layer_map(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    result = run(draw(tmp_path / "clean.gds", BASE))
+    assert result.returncode != 0
+    assert "layer map" in result.stderr
+
+
+@pytest.mark.parametrize(
+    "shapes, message",
+    [
+        ({"Metal1": [(0, 0, 1, 1)]}, "no Activ"),
+        ({"Activ": [(0, 0, 1, 10)], "pSD": [(-0.5, -0.5, 1.5, 10.5)], "Metal1": [(0, 0, 1, 1)]},
+         "no N+ active"),
+        ({"Activ": [(3, 0, 13, 14)], "Metal1": [(0, 0, 1, 1)]}, "no substrate tie"),
+        ({"Activ": BASE["Activ"], "pSD": BASE["pSD"]}, "no Metal1"),
+    ],
+    ids=["no activ", "no n+", "no tie", "no metal"],
+)
+def test_nothing_to_measure(tmp_path, shapes, message):
+    result = run(draw(tmp_path / "bare.gds", shapes))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_netlist_holds_cell(tmp_path):
+    gds = draw(tmp_path / "clean.gds", BASE)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.SUBCKT ota VDD VSS\n.ends ota\n")
+    assert figures(run(gds, "--netlist", netlist))["tie_violations"] == 0
+
+    netlist.write_text("* cells\n.subckt buffer VDD VSS\n.ends buffer\n")
+    result = run(gds, "--netlist", netlist)
+    assert result.returncode != 0
+    assert "no subcircuit ota" in result.stderr

@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+"""Substrate tie distance (LU.b) and wide-line spacing of an SG13G2 layout."""
+
+import argparse
+import math
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import klayout.db as db
+
+TIE_LIMIT_UM = 20.0
+
+# The true worst distance is found to this step. The disc that grows the ties has enough
+# vertices to stay within a fraction of a nm of a circle at 50 um.
+DISTANCE_STEP_UM = 0.002
+DISC_VERTICES = 512
+
+# name, layer, width above, parallel run above, minimum space (um)
+WIDE_RULES = [("M1.e", "Metal1", 0.30, 1.0, 0.22), ("M1.f", "Metal1", 10.0, 10.0, 0.60)]
+for level in range(2, 6):
+    WIDE_RULES.append((f"M{level}.e", f"Metal{level}", 0.39, 1.0, 0.24))
+    WIDE_RULES.append((f"M{level}.f", f"Metal{level}", 10.0, 10.0, 0.60))
+WIDE_RULES.append(("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
+
+FRONT_LAYERS = ["Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing",
+                "PWell.block", "DigiSub.drawing"]
+METAL_LAYERS = ["Metal1.drawing", "Metal2.drawing", "Metal3.drawing", "Metal4.drawing",
+                "Metal5.drawing", "TopMetal2.drawing", "IND.drawing"]
+
+
+class RuleError(Exception):
+    pass
+
+
+# layer map
+
+def default_layer_map():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuleError("PDK_ROOT is not set, so the kit's layer map can't be found")
+    return Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+
+
+def read_layer_map(path):
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise RuleError(f"can't read the layer map {path}: {error}")
+
+    sources = {}
+    for entry in root.iter("properties"):
+        name = (entry.findtext("name") or "").strip()
+        source = (entry.findtext("source") or "").strip().split("@")[0]
+        if name and "/" in source:
+            layer, datatype = source.split("/")
+            try:
+                sources[name] = (int(layer), int(datatype))
+            except ValueError:
+                continue
+
+    missing = [name for name in FRONT_LAYERS + METAL_LAYERS if name not in sources]
+    if missing:
+        raise RuleError(f"layer map {path} lacks {', '.join(missing)}")
+    return sources
+
+
+# layout
+
+def open_cell(gds, cell_name):
+    if not gds.is_file():
+        raise RuleError(f"no such file: {gds}")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise RuleError(f"can't read {gds}: {error}")
+
+    if cell_name:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise RuleError(f"{gds} has no cell named {cell_name}")
+        return layout, cell
+
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise RuleError(f"{gds} has {len(tops)} top cells ({names}), name one with --cell")
+    return layout, tops[0]
+
+
+class Shapes:
+    """Flattened, merged polygons of one cell, by kit layer name."""
+
+    def __init__(self, layout, cell, sources):
+        self.layout = layout
+        self.cell = cell
+        self.sources = sources
+
+    def drawn(self, name):
+        index = self.layout.find_layer(*self.sources[name])
+        if index is None:
+            return db.Region()
+        region = db.Region(self.cell.begin_shapes_rec(index))
+        region.merge()
+        return region
+
+
+def to_dbu(layout, value_um):
+    return int(round(value_um / layout.dbu))
+
+
+# LU.b
+
+def substrate_layers(shapes):
+    """N+ active and substrate ties outside n-wells, derived as the kit's DRC deck does."""
+    activ = shapes.drawn("Activ.drawing")
+    psd = shapes.drawn("pSD.drawing")
+    digisub = shapes.drawn("DigiSub.drawing")
+
+    # The deck cuts a 1 nm seam along the DigiSub outline out of the p-well.
+    chip = db.Region(shapes.cell.bbox())
+    seam = digisub - digisub.sized(-1)
+    pwell = chip - shapes.drawn("PWell.block") - shapes.drawn("NWell.drawing") - seam
+
+    nplus = (activ - (psd + shapes.drawn("nSD.block"))) & pwell
+    ties = (activ & psd) & pwell
+    return activ, nplus, ties
+
+
+def disc(radius):
+    # Vertices are truncated toward the centre, so the disc never reaches beyond the radius.
+    points = []
+    for step in range(DISC_VERTICES):
+        angle = 2 * math.pi * step / DISC_VERTICES
+        points.append(db.Point(math.trunc(radius * math.cos(angle)),
+                               math.trunc(radius * math.sin(angle))))
+    return db.Polygon(points)
+
+
+def uncovered(nplus, tie_pieces, radius):
+    if radius <= 0:
+        return nplus.dup()
+    # Region.minkowski_sum is far slower than summing the pieces one by one.
+    shape = disc(radius)
+    grown = db.Region()
+    for piece in tie_pieces.each():
+        grown.insert(piece.minkowski_sum(shape, False))
+    grown.merge()
+    return nplus - grown
+
+
+def tie_distance(layout, nplus, ties):
+    """Worst distance from any N+ point to its nearest tie (um), and the N+ areas beyond the limit."""
+    # Convex pieces keep the Minkowski sum simple for guard rings with holes.
+    tie_pieces = ties.decompose_convex_to_region()
+    limit = to_dbu(layout, TIE_LIMIT_UM)
+
+    beyond = uncovered(nplus, tie_pieces, limit)
+    violating = nplus.interacting(beyond)
+
+    # The worst distance is bisected between a covered and an uncovered radius.
+    if beyond.is_empty():
+        low, high = 0, limit
+    else:
+        box = (nplus + ties).bbox()
+        low, high = limit, int(math.ceil(math.hypot(box.width(), box.height()))) + 1
+    step = max(1, to_dbu(layout, DISTANCE_STEP_UM))
+    while high - low > step:
+        middle = (low + high) // 2
+        if uncovered(nplus, tie_pieces, middle).is_empty():
+            high = middle
+        else:
+            low = middle
+
+    return high * layout.dbu, violating
+
+
+# wide-line spacing
+
+def run_along(part, other):
+    """Length of part's projection onto the other edge."""
+    dx, dy = other.dx(), other.dy()
+    length = math.hypot(dx, dy)
+    if length == 0:
+        return 0.0
+    along = [((point.x - other.p1.x) * dx + (point.y - other.p1.y) * dy) / length
+             for point in (part.p1, part.p2)]
+    return max(0.0, min(max(along), length) - max(min(along), 0.0))
+
+
+def beside_wide(pair, wide_edges, run):
+    for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
+        for part in (db.Edges(edge) & wide_edges).each():
+            if run_along(part, other) > run:
+                return True
+    return False
+
+
+def wide_spacing(layout, shapes):
+    """Markers where a line beside a wide line is closer than its rule allows, by layer."""
+    markers = []
+    checked = []
+    ind = shapes.drawn("IND.drawing")
+
+    for layer in dict.fromkeys(rule[1] for rule in WIDE_RULES):
+        metal = shapes.drawn(f"{layer}.drawing")
+        if metal.is_empty():
+            continue
+        checked.append(layer)
+
+        # A two-layer check of the metal against its own wide part, as in the kit's deck,
+        # misses the gap between two wide lines because the coincident edges shield it.
+        # We take every close pair of the metal instead and keep those with a wide side.
+        found = []
+        for name, rule_layer, width, run, space in WIDE_RULES:
+            if rule_layer != layer:
+                continue
+            # TM2.bR is not checked within inductors
+            base = metal - ind if layer == "TopMetal2" else metal
+            half = to_dbu(layout, width / 2)
+            wide_edges = base.sized(-half).sized(half).edges()
+            if wide_edges.is_empty():
+                continue
+            pairs = metal.space_check(to_dbu(layout, space), metrics=db.Metrics.Projection)
+            for pair in pairs.each():
+                if beside_wide(pair, wide_edges, to_dbu(layout, run)):
+                    found.append((name, space, pair))
+
+        # Overlapping markers are merged, so a gap flagged from both sides or by both
+        # the .e and .f rules counts once.
+        if not found:
+            continue
+        zones = db.Region()
+        for _, _, pair in found:
+            zones.insert(pair.polygon(1))
+        zones.merge()
+        for zone in zones.each():
+            zone_region = db.Region(zone)
+            hits = [(name, space, pair) for name, space, pair in found
+                    if not zone_region.interacting(db.Region(pair.polygon(1))).is_empty()]
+            box = zone.bbox()
+            markers.append({
+                "layer": layer,
+                "rules": sorted({name for name, _, _ in hits}),
+                "required_um": max(space for _, space, _ in hits),
+                "space_um": min(pair.distance() for _, _, pair in hits) * layout.dbu,
+                "x_um": box.center().x * layout.dbu,
+                "y_um": box.center().y * layout.dbu,
+            })
+    return markers, checked
+
+
+# netlist
+
+def check_netlist(path, cell_name):
+    """The checked cell must be a subcircuit of the netlist that is simulated."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise RuleError(f"can't read the netlist {path}: {error}")
+    names = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    if cell_name.lower() not in names:
+        raise RuleError(f"the netlist {path} has no subcircuit {cell_name}")
+
+
+# command line
+
+def measure(gds, cell_name, layer_map, netlist=None):
+    sources = read_layer_map(layer_map)
+    layout, cell = open_cell(gds, cell_name)
+    if netlist is not None:
+        check_netlist(netlist, cell.name)
+    shapes = Shapes(layout, cell, sources)
+
+    activ, nplus, ties = substrate_layers(shapes)
+    if activ.is_empty():
+        raise RuleError(f"cell {cell.name} has no Activ ({sources['Activ.drawing'][0]}/"
+                        f"{sources['Activ.drawing'][1]}), so LU.b can't be measured")
+    if nplus.is_empty():
+        raise RuleError(f"cell {cell.name} has no N+ active outside an n-well, so LU.b has "
+                        "nothing to measure")
+    if ties.is_empty():
+        raise RuleError(f"cell {cell.name} has N+ active outside an n-well but no substrate tie "
+                        f"at all ({nplus.count()} N+ areas untied)")
+
+    distance, violating = tie_distance(layout, nplus, ties)
+    markers, checked = wide_spacing(layout, shapes)
+    if not checked:
+        raise RuleError(f"cell {cell.name} has no Metal1 to Metal5 or TopMetal2, so the "
+                        "wide-line spacing can't be checked")
+
+    areas = [area.bbox().to_dtype(layout.dbu) for area in violating.each()]
+    return {
+        "cell": cell.name,
+        "nplus_areas": nplus.count(),
+        "ties": ties.count(),
+        "tie_distance_um": distance,
+        "tie_violations": areas,
+        "markers": markers,
+        "metal_layers": checked,
+    }
+
+
+def report(result):
+    print(f"tie_distance_um = {result['tie_distance_um']:.3f}")
+    print(f"tie_violations = {len(result['tie_violations'])}")
+    print(f"wide_spacing_violations = {len(result['markers'])}")
+
+    for box in result["tie_violations"]:
+        print(f"LU.b violation: N+ area from ({box.left:.3f}, {box.bottom:.3f}) to "
+              f"({box.right:.3f}, {box.top:.3f}) um reaches beyond {TIE_LIMIT_UM:g} um "
+              "of every tie")
+    for marker in result["markers"]:
+        print(f"{'/'.join(marker['rules'])} violation: {marker['layer']} space "
+              f"{marker['space_um']:.3f} um, needs {marker['required_um']:.2f} um, at "
+              f"({marker['x_um']:.3f}, {marker['y_um']:.3f}) um")
+
+    print(f"cell {result['cell']}: {result['nplus_areas']} N+ areas outside n-wells, "
+          f"{result['ties']} substrate ties, worst N+ to tie distance "
+          f"{result['tie_distance_um']:.3f} um (LU.b allows {TIE_LIMIT_UM:g} um)")
+    print(f"wide-line spacing checked on {', '.join(result['metal_layers'])}: "
+          f"{len(result['markers'])} violations")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Measure LU.b and the wide-line spacing rules of SG13G2 on a GDS file.")
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--layers", type=Path,
+                        help="KLayout layer properties (default: the kit's sg13g2.lyp)")
+    parser.add_argument("--netlist", type=Path,
+                        help="netlist that must hold the cell as a subcircuit")
+    args = parser.parse_args(argv)
+
+    try:
+        layer_map = args.layers or default_layer_map()
+        result = measure(args.gds, args.cell, layer_map, args.netlist)
+    except RuleError as error:
+        print(f"rules.py: error: {error}", file=sys.stderr)
+        return 1
+
+    report(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
