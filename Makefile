@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCK_BENCHES := bias trimleak ota cmfb cmstep buffer
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/ngspice
 
-.PHONY: all tables gmid test signoff check sim review demo noise-split clean
+.PHONY: all tables gmid test layout layout-png signoff check sim review crossings demo noise-split clean
 
 all: tables
 
@@ -23,7 +23,14 @@ gmid:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables
+# OTA layout, and its picture for the notes
+layout:
+	$(PYTHON) tools/layout/ota.py build/layout/ota.gds
+
+layout-png: layout
+	$(PYTHON) tools/layout/render.py build/layout/ota.gds doc/ota_layout.png
+
+signoff: tables layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -40,6 +47,10 @@ review:
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss ff; do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
+
+# block benches and the filter's main benches at the crossings, outside CI
+crossings: layout
+	$(PYTHON) tools/crossings.py build/crossings
 
 # the filter alone at typical, frequency response as a PNG
 demo:

@@ -79,8 +79,51 @@ def startup(folder):
     say("settle_ms", settle * 1e3)
 
 
+def enable(folder):
+    table = measure.read_table(folder / "enable.dat")
+    time, vout = table["time"], difference(table, OUT)
+    common = 0.5 * (table[OUT[0]] + table[OUT[1]])
+    enabled = table["v(en)"] > 0.5 * np.max(table["v(en)"])
+
+    # the low window is found from EN itself, so the deck's timing needs no copy here
+    falls = np.nonzero(enabled[:-1] & ~enabled[1:])[0]
+    rises = np.nonzero(~enabled[:-1] & enabled[1:])[0]
+    rises = rises[rises > falls[0]] if falls.size else rises
+    if falls.size != 1 or rises.size != 1:
+        raise ValueError("EN must fall once after start-up and rise once again")
+    off, on = time[falls[0] + 1], time[rises[0] + 1]
+
+    def window(start, stop):
+        inside = (time >= start) & (time < stop)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError(f"fewer than 3 points from {start} to {stop} s")
+        return inside
+
+    def mean(values, start, stop):
+        inside = window(start, stop)
+        return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    idd_on = -mean(table["i(vsup)"], off - 2e-3, off)
+    say("idd_on_na", 1e9 * idd_on)
+    say("idd_off_na", -1e9 * mean(table["i(vsup)"], on - 2e-3, on))
+    say("idd_restart_pct", 100 * abs(-mean(table["i(vsup)"], time[-1] - 2e-3, time[-1] + 1) / idd_on - 1))
+
+    # back to the outputs held before EN fell; a record that ends outside the band counts in full
+    after = time >= on
+    settle = 0.0
+    for values in (vout, common):
+        try:
+            settle = max(settle, measure.settling_time(time[after], values[after], 0.01,
+                                                       final=mean(values, off - 2e-3, off)))
+        except ValueError as error:
+            if "ends outside" not in str(error):
+                raise
+            settle = time[-1] - on
+    say("resettle_ms", settle * 1e3)
+
+
 def main(argv):
-    figures = {"lowpass": lowpass, "trim": trim, "thd": thd, "startup": startup}
+    figures = {"lowpass": lowpass, "trim": trim, "thd": thd, "startup": startup, "enable": enable}
     if len(argv) != 1 or argv[0] not in figures:
         raise SystemExit(f"usage: python3 -m asclowpass.post {{{','.join(figures)}}}")
     try:

@@ -1,20 +1,22 @@
-* asclowpass bias: ptat_ref and trim_mirror at code 7, supply change and enable off
+* asclowpass bias: ptat_ref and trim_mirror at code 7, supply change, trim steps and enable off
 .include ../ip/ptat_ref.spice
 .include ../ip/trim_mirror.spice
 
-.param en_level=1
+.param en_level=1 code=7
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 
 * block supply on its own source, so that idd is the two blocks alone
 vsup vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* enable and code 7 as CMOS levels through 1 kOhm
+* enable and code as CMOS levels through 1 kOhm
 ven en_src 0 {en_level*vdd}
 ren en_src en 1k
-vt0 t0_src 0 {vdd}
-vt1 t1_src 0 {vdd}
-vt2 t2_src 0 {vdd}
-vt3 t3_src 0 0
+vt0 t0_src 0 {b0*vdd}
+vt1 t1_src 0 {b1*vdd}
+vt2 t2_src 0 {b2*vdd}
+vt3 t3_src 0 {b3*vdd}
 rt0 t0_src trim0 1k
 rt1 t1_src trim1 1k
 rt2 t2_src trim2 1k
@@ -22,7 +24,7 @@ rt3 t3_src trim3 1k
 
 xref vdd 0 en iref_ref ptat_ref
 viref iref iref_ref 0
-xtrim vdd 0 iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
 
 * one consumer copy of each master, drain held at 0.4 V
 xcota ota_d pb_ota vbench vbench sg13_lv_pmos w=1u l=20u
@@ -64,8 +66,37 @@ let change_high = abs(ib_high/$ib_corner - 1)
 let ib_supply_pct = 100*(change_low*(change_low ge change_high) + change_high*(change_low lt change_high))
 echo "ib_supply_pct = $&ib_supply_pct"
 
-* enable low at the corner supply
+* every code at the corner supply: largest step and monotonic rise
 alterparam vdd=$vdd_corner
+set ib_last = 0
+set step_max = 0
+set step_min = 1e30
+foreach code_index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code=$code_index
+  reset
+  op
+  let ib_code = i(vota)*1e9
+  echo "ib_code$code_index = $&ib_code"
+  if $code_index > 0
+    let step = 100*(ib_code/$ib_last - 1)
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    if step < $step_min
+      set step_min = "$&step"
+    end
+  end
+  set ib_last = "$&ib_code"
+end
+let trim_step_pct = $step_max
+let trim_min_step_pct = $step_min
+let trim_monotonic = trim_min_step_pct gt 0
+echo "trim_step_pct = $&trim_step_pct"
+echo "trim_min_step_pct = $&trim_min_step_pct"
+echo "trim_monotonic = $&trim_monotonic"
+
+* enable low at the corner supply and code 7
+alterparam code=7
 alterparam en_level=0
 reset
 op

@@ -8,7 +8,7 @@
 * PB_FIX from the IP's own bias blocks, code 7; the buffer's current is sensed apart
 vidd vdd vdd_buffer 0
 xref vdd 0 en iref ptat_ref
-xtrim vdd 0 iref trim0 trim1 trim2 trim3 pb_ota pb_in pb trim_mirror
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb trim_mirror
 
 * inputs at the internal common mode (VCM of the pins) through 10 kOhm
 vinp sp vcm dc 0 ac 0.5

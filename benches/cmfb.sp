@@ -4,18 +4,20 @@
 
 * bias as in the top
 xref vdd 0 en iref ptat_ref
-xtrim vdd 0 iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
 
-* the filter's own core, each CMFB sensing its node through a 1 GH choke with a 1 F injection
+* the filter's own core, each CMFB sensing its node through a 1 GH choke with a 1 uF injection
+* A 1 F injection cap put admittances 18 decades apart on the sense nodes, and at ss the AC
+* solution was noise. 1 uF still ties each sense input to the injection within 1 ppm from 10 Hz up.
 xcore vdd 0 inp inn outp outn vcm pb_ota pb_in pb_fix xp xn yp yn sxp sxn syp syn gmc_core
 lxp xp sxp 1e9
 lxn xn sxn 1e9
 lyp yp syp 1e9
 lyn yn syn 1e9
-cixp injx sxp 1
-cixn injx sxn 1
-ciyp injy syp 1
-ciyn injy syn 1
+cixp injx sxp 1u
+cixn injx sxn 1u
+ciyp injy syp 1u
+ciyn injy syn 1u
 vix injx 0 dc 0 ac 0
 viy injy 0 dc 0 ac 0
 

@@ -8,7 +8,7 @@
 
 * bias from the IP's own blocks at code 7, the G3 case of benches/ota.sp
 xref vdd 0 en iref ptat_ref
-xtrim vdd 0 iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
 
 * inputs at the 0.40 V internal common mode
 vp inp 0 dc 0.4 ac 0

@@ -1,37 +1,89 @@
 * trim search, .control lines shared by every filter bench
-* Every code at 1.2 V and 27 C, keeping the one nearest 1 kHz, as the trim is set at test. The
-* run then goes back to the corner's supply and temperature at that code. Loop state lives in
-* variables, because vectors die with each new plot, and reset brings back the corner's .temp,
-* so the search sets 27 C again after each reset.
+* The code nearest 1 kHz at 1.2 V and 27 C, as the trim is set at test. f_-3dB rises with the
+* code, so codes 0 and 15 and then four halvings of the interval between them find it in six
+* AC runs. The run then goes back to the corner's supply and temperature at that code. Loop
+* state lives in variables, because vectors die with each new plot, and reset brings back the
+* corner's .temp, so the search sets 27 C again after each reset.
 op
 let vdd_op = v(vdd)
 set vdd_corner = "$&vdd_op"
 
 alterparam vdd = 1.2
-set best_code = -1
-set best_error = 1e30
-foreach code_index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code_index
-  reset
-  option temp = 27
-  ac dec 20 10 100k
-  let gain_diff = db(v(outp) - v(outn))
-  let f_search = -1
-  meas ac gain_low find gain_diff at=10
-  let level = gain_low - 3.0103
-  meas ac f_search when gain_diff=$&level fall=1
-  if $code_index = 0
-    set f_code0 = "$&f_search"
+set low_code = 0
+set high_code = 15
+set step_index = 0
+repeat 6
+  set code_index = -1
+  if $step_index = 0
+    set code_index = 0
   end
-  if $code_index = 15
-    set f_code15 = "$&f_search"
+  if $step_index = 1
+    set code_index = 15
   end
-  let error = abs(f_search - 1000)
-  if f_search > 0
-    if error < $best_error
-      set best_error = "$&error"
-      set best_code = $code_index
+  if $step_index > 1
+    let width = $high_code - $low_code
+    if width > 1
+      let middle = floor(($low_code + $high_code)/2)
+      set code_index = "$&middle"
     end
+  end
+
+  if $code_index >= 0
+    alterparam code = $code_index
+    reset
+    option temp = 27
+    ac dec 20 10 30k
+    let gain_diff = db(v(outp) - v(outn))
+    let f_search = -1
+    meas ac gain_low find gain_diff at=10
+    let level = gain_low - 3.0103
+    meas ac f_search when gain_diff=$&level fall=1
+    set f_now = "$&f_search"
+    echo "search: code $code_index f_search $f_now"
+
+    if $step_index = 0
+      set f_code0 = $f_now
+      set f_low = $f_now
+    end
+    if $step_index = 1
+      set f_code15 = $f_now
+      set f_high = $f_now
+    end
+    if $step_index > 1
+      if $f_now < 1000
+        set low_code = $code_index
+        set f_low = $f_now
+      else
+        set high_code = $code_index
+        set f_high = $f_now
+      end
+    end
+  end
+  let step_next = $step_index + 1
+  set step_index = "$&step_next"
+end
+
+* the nearer of the two codes around 1 kHz, or an end code when 1 kHz lies outside the range
+let error_low = abs($f_low - 1000)
+let error_high = abs($f_high - 1000)
+set best_code = -1
+if $f_low > 0
+  set best_code = $low_code
+end
+if $f_high > 0
+  if $f_low <= 0
+    set best_code = $high_code
+  end
+  if error_high < error_low
+    set best_code = $high_code
+  end
+end
+if $f_code0 >= 1000
+  set best_code = 0
+end
+if $f_code15 > 0
+  if $f_code15 <= 1000
+    set best_code = 15
   end
 end
 if $best_code < 0

@@ -1,5 +1,5 @@
 * asclowpass testbench pins: supply ramp, common-mode reference, enable and trim
-.param vdd=1.2 code=7 tramp=100u ten=200u vcm_step=0 tstep=1
+.param vdd=1.2 code=7 tramp=100u ten=200u toff=10 ton=11 vcm_step=0 tstep=1
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 
@@ -11,8 +11,8 @@ vmid mid 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})
 vvcm vcm_src 0 dc 0.4 pwl(0 0 {tramp} 0.4 {tstep} 0.4 {tstep+1u} {0.4+vcm_step})
 rvcm vcm_src vcm 10k
 
-* enable and trim as CMOS levels, 1 us edges through 1 kOhm
-ven en_src 0 dc {vdd} pwl(0 0 {ten} 0 {ten+1u} {vdd})
+* enable and trim as CMOS levels, 1 us edges through 1 kOhm, EN low from toff to ton
+ven en_src 0 dc {vdd} pwl(0 0 {ten} 0 {ten+1u} {vdd} {toff} {vdd} {toff+1u} 0 {ton} 0 {ton+1u} {vdd})
 ren en_src en 1k
 vt0 t0_src 0 dc {b0*vdd} pwl(0 0 {tramp} {b0*vdd})
 vt1 t1_src 0 dc {b1*vdd} pwl(0 0 {tramp} {b1*vdd})

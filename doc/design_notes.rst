@@ -116,12 +116,121 @@ Noise split counted twice
    tools/noise_split.py adds each device's sources in power, each once, and the shares then add
    up to 100.0%.
 
+OTA layout
+----------
+
+tools/layout/ota.py draws the OTA as one flat cell, ota, 63.6 by 259.9 um (``make layout``, picture
+with ``make layout-png``). From the bottom up, there are four rows: the 1/80 um load and output
+devices, the 1/21 um level shifters with the 16/10 um output devices, the bulk-driven pair, and the
+PMOS sources in one VDD well. Every device has its channel along y. Metal1 runs vertically, from each
+contact row straight into the channel above or below it, and Metal2 runs horizontally with one track
+a net in the channels between the rows. Nets that cross a row (D1, D2, M1, M2, OUTP, OUTN) climb on
+Metal1 lines beside the cell, side 1 on the left and side 2 on the right. The script stops if metal of
+two nets comes closer than 0.24 um (Metal1) or 0.30 um (Metal2), so a short is seen before LVS.
+
+.. image:: ota_layout.png
+   :height: 400px
+
+Matching
+   The pair is drawn ABBA: four 5/30 um halves, with the wells in the order INP, INN, INN, INP. Each
+   half sits in its own n-well with an n+ tap beside the channel, and the two wells of one input are
+   joined by a Metal2 track. The 1/80 um devices form one row (q5a, q3a, q4a, q6a) with a shorted
+   dummy at each end, and each mirror's two gates are joined in poly. The 16/10 um devices are two
+   8 um fingers each, placed q5b q6b on the left and q6b q5b on the right of the level shifters, so
+   both have their centroid on the cell's centre line. The PMOS sources are mirrored about a central
+   well tap. Dummies have drain, gate and source on VSS, so LVS drops them.
+
+Substrate and well ties
+   p+ strips on VSS run the full height of both NMOS rows, beside the 80 um channels as well, and
+   the two outer strips carry VSS up to the pair. There is one VSS net and no other ground taps the
+   substrate. tools/layout/rules.py gives a worst N+ to tie distance of 11.3 um (at the inner edge of
+   q5b) and no wide-line spacing error. Every well has n+ taps along its full height.
+
+Extracted capacitance of the pair wells
+   The extracted netlist (build/extracted/ota.spice) has no n-well junction capacitance, since Magic's
+   SG13G2 rules leave it out. It does put about 35 fF from each input to VSS, but that is the overlap
+   of the pair's VSS gates with the well (Magic's poly over n-well coefficient taken over the
+   300 um^2 of gate and its perimeter), so the junction must still be added at the filter level.
+   The wells drawn for one input are:
+
+   ===================  =============  ===============
+   input                area (um^2)    perimeter (um)
+   ===================  =============  ===============
+   INP (two wells)      473.9          157.7
+   INN (two wells)      473.9          157.7
+   ===================  =============  ===============
+
+   Each well is 7.4 by 32.02 um.
+
+Transconductance after extraction
+   The row g_ota holds the extracted OTA to within about 6% of the schematic's range over the
+   corners (31.3 to 41.7 nS). Figures from ``signoff sim signoff/ota.toml ota_cell``:
+
+   ======  ================  ================
+   corner  schematic (nS)    extracted (nS)
+   ======  ================  ================
+   tt      36.26             36.14
+   ss      33.31             33.18
+   ff      39.28             39.13
+   ======  ================  ================
+
+Rules bench gave no figure
+   The first run of the rules bench was refused, because a command bench must read
+   $SIGNOFF_NETLIST and rules.py was given only the GDS. It now gets ``--netlist
+   $SIGNOFF_NETLIST`` as well, which also checks that the measured cell is the simulated one.
+
+Enable and trim rework
+----------------------
+
+trim_mirror now has an EN port and a multiplicative trim. The fine bits switch 1 and 2 units on
+top of 19 in the first PMOS stage, TRIM2 switches 3 units on top of 14 in a second stage and
+TRIM3 switches 10 units on top of 21 in a third, each stage folded through a 1:1 NMOS stack. The
+split into PB_OTA and PB_IN comes after the third stage. While EN is low, PMOS clamps hold the
+masters at VDD and a PMOS switch cuts every NMOS leg that hangs from a PMOS diode, in both blocks.
+
+Switch gates at VSS moving I_B with the supply
+   The first series switches (0.5/2 um) tunnelled 17 pA each from PG and IREF into their gates,
+   and with those in the three trim stages I_B moved 1.9% over the supply at ff. Switches of
+   0.15/1 um bring the reference part to 0.3%. Driving the gates down to VLOW instead starved
+   the master legs (I_B of 3 nA), because only 0.24 V of V_SG remains at 1.08 V.
+
+Gate-drain tunnelling of a wide PTAT device
+   Growing the pair by width (xm1 2/40 um, xm2 32/40 um) made I_B move 0.9% over the supply at
+   ff, from xm2's gate-drain tunnelling into PG. The pair is now 1/40 um and 16/40 um, so xm2's
+   total width stays at 16 um, and the change is 0.45% for the reference alone.
+
+Tunnelling of the off reference with EN low
+   With PG clamped to VDD and NC pulled to VSS, xm2 tunnelled 0.6 nA at ff. A switch between
+   xm2 and the NMOS diode lets the drain rise with the gate.
+
+Enable-off current into the gate pins
+   With EN low, the clamps (0.5/5 and 0.3/5 um), the inverter pull-ups and the trim pull-ups
+   have VDD on the channel and VSS on the gate, and tunnelled 2.6 nA into EN and 0.27 nA into a
+   low TRIM pin at ff_wcs. Every such device is now 0.15 um wide and 0.5 or 1 um long, which
+   brings the two blocks from 3.9 nA to 1.3 nA at ff (bias bench, idd_off_na).
+
+EN inverters leaking
+   A pull-down of two 0.15/20 um NMOS leaked 0.32 nA at ff and 70 C. Two 0.15/80 um devices
+   leak a quarter of that.
+
+Fine steps squeezed at fast and hot
+   With 0.3/60 um bottoms, the NMOS stacks ran their bottom devices at 2.6 U_T of V_DS at ff and
+   70 C. A few mV of cascode error then changed each 1:1 stage's gain by 0.7% at low codes and
+   0.2% at high codes, which squeezed the fine steps and widened the segment steps to 6.1%. The
+   bottoms are now 0.15/120 um (same area, higher V_GS), which helps only part of the way.
+
 Open points
 -----------
 
 Current with EN low
-   EN low stops the reference, but the three NMOS master sinks in trim_mirror still leak at
-   V_GS = 0, so the bias blocks draw 12.3 nA at ff, 70 C, 1.32 V (0.83 nA at tt, bias bench,
-   idd_off_na). trim_mirror has no EN port to cut them. The EN-low operating point at ss also
-   converges only through ngspice's transient fallback, so that figure is printed but no row
-   holds it. The item stands in signoff/pending.
+   The enable now cuts the masters, but the EN-low current of the two bias blocks is still
+   1.3 nA at ff (bias bench, idd_off_na). The enable bench holds the whole IP to 10 nA.
+
+Trim steps at fast and hot
+   The largest step between adjacent codes is 5.5% at ff and 5.9% at ff_wcs against 5.5%, from
+   the squeezed fine steps above. The step at tt is 5.26%.
+
+Supply change of I_B at fast and hot
+   bias_supply reads 1.07% at ff and 1.35% at ff_wcs. Each added trim stage adds about 0.2% of
+   supply change through its NMOS stack, and I_B is lower at ff_wcs, so the fixed tunnelling
+   currents weigh more.

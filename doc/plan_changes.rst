@@ -21,10 +21,19 @@ PMOS that mirrors a master is off with V_SG = 0. The clamps are long (pA of leak
 masters when EN is high). The NMOS sinks may still leak into the clamped nodes, which costs only
 their own leakage. With EN low only device leakage remains.
 
+The clamps alone would leave each NMOS sink leaking from VDD (about 7 nA in all at ff, 70 C,
+1.32 V, and more once the drains rise to VDD). A long PMOS switch, off while EN is low, is
+placed in series in each master leg between the PB diode and its NMOS sink, and the same is done
+wherever ptat_ref or a trim stage leaves an lv NMOS off in a path from VDD. The start-up of
+ptat_ref is gated by EN, so that it injects nothing while EN is low and starts the core when EN
+rises at a steady supply or partway up a slow ramp.
+
 New whole-IP bench ``enable`` (transient, at every corner, at the picked code): start-up, EN low
 for 5 ms after the output has settled, the supply current averaged over the last 2 ms of the low
-window, then EN high again and the time for the differential output to settle within 1%. Two
-rows of our own: EN-low current at most 10 nA, re-settling at most 20 ms.
+window, then EN high again and the time for the differential output to settle within 1%. The
+input carries 50 mV of DC, so the 1% band (0.5 mV) is fixed by the signal and not by the
+offset. Three rows of our own: EN-low current at most 10 nA, re-settling at most 20 ms, and the
+supply current at the end within 2% of its value before EN fell.
 
 Trim (replaces the Trim paragraph of Budgets)
 ---------------------------------------------
@@ -60,6 +69,13 @@ switching PMOS units of a mirror (a diode or an output) on or off with their gat
 NMOS. The range is then about 1.215^3 x 22/19 = 2.08, the steps between the four segments are
 about 5%, and codes 1.5 to 13.5 span 1.79 against the 1.70 needed. PB_FIX stays untrimmed.
 
+The fine units, TRIM2 and TRIM3 act in three separate mirror stages, all ahead of the split into
+PB_OTA and PB_IN. Two factors taken from one diode would add rather than multiply, and a factor
+on PB_OTA alone would move G1 against G3. F3 is F2 squared (for example 17/14 and 31/21), so that
+the step at each segment boundary is 4.9 to 5.0% and not only just under 5.5%. The range is
+centred with the reference resistor, so that the codes picked at ss_bcs and ff_wcs have about the
+same margin to their ends.
+
 The mismatch spread is cut at its source. The PTAT pair's small device (0.5/10 um, about 1 mV
 of threshold sigma against its 36 mV) and the 0.25/40 um NMOS mirror leg move I_B by several
 per cent, so both grow until the sigma of I_B from the reference is about 1%.
@@ -85,13 +101,15 @@ offset, startup, cmfb, enable) first picks its own code as the trim bench does (
 the 16 codes at 27 C and 1.2 V, at the corner's process and passives, and with the run's own
 mismatch sample), then runs at the corner's supply and temperature and prints the code it used.
 Benches share no results, so the search is one include of .control lines that each bench
-sources. current stays at tt, where the search picks its code as well.
+sources. f_-3dB rises with the code, so the search runs codes 0 and 15 and then halves the
+interval four times, six AC runs in all, which keeps the mismatch rows within the CI time. current stays at tt, where the search picks its code as well.
 
 Mismatch, crossings and start-up ramps (added to Corners and runs)
 ------------------------------------------------------------------
 
 Rows of our own with 10 to 20 fixed-seed samples: the trimmed f_-3dB at ss, ff and both passive
 crossings, THD at 60 mVpp at tt, the output common mode and the buffer headroom at ss, the
-common-mode phase margin at ff and start-up at ss. The startup bench also runs 10 us and 10 ms
-supply ramps at ss and ff. Outside CI, ``make crossings`` runs the block benches and lowpass,
+common-mode phase margin at ff and ff_wcs, and start-up at ss. The startup bench also runs
+10 us and 10 ms supply ramps at ss and ff, and the 10 ms ramp with EN rising at 5 ms (about half
+the supply) and at 11 ms. Outside CI, ``make crossings`` runs the block benches and lowpass,
 trim, noise and startup at slow and cold with 1.32 V, and at fast and hot with 1.08 V.

@@ -9,7 +9,7 @@
 
 * bias
 xref VDD VSS EN IREF ptat_ref
-xtrim VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX trim_mirror
+xtrim VDD VSS EN IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX trim_mirror
 
 * integrators and buffer, each CMFB sensing its own node
 xcore VDD VSS INP INN OUTP OUTN VCM PB_OTA PB_IN PB_FIX XP XN YP YN XP XN YP YN gmc_core
@@ -54,13 +54,16 @@ cwyn YN VSS 30f
 cwcx CMCX VSS 10f
 cwcy CMCY VSS 10f
 
-* n-wells of the bulk-driven pairs, 90 fF an OTA input
+* n-wells of the bulk-driven pairs
 * Magic's SG13G2 rules leave the n-well to substrate junction out, so the extracted OTA lacks it.
+* Each input drives two drawn wells, 473.9 um^2 and 157.7 um of edge in all. With the kit's
+* well junction data (70 aF/um^2 and 471 aF/um at zero bias, the outer junction of its
+* isolbox diode) that is 89 fF at the 0.40 V internal common mode and 84 fF at 0.6 V.
 * Y drives the inputs of G3 and G4, X and the filter input one OTA each.
-cnwxp XP VSS 90f
-cnwxn XN VSS 90f
-cnwyp YP VSS 180f
-cnwyn YN VSS 180f
-cnwip INP VSS 90f
-cnwin INN VSS 90f
+cnwxp XP VSS 89f
+cnwxn XN VSS 89f
+cnwyp YP VSS 178f
+cnwyn YN VSS 178f
+cnwip INP VSS 84f
+cnwin INN VSS 84f
 .ends gmc_core

@@ -1,86 +1,129 @@
-* trim_mirror: 4-bit binary trim and the three bias masters
-.subckt trim_mirror VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX
-* IREF sources the trim master current, 7.7 nA (tt, 27 C), into ptat_ref
+* trim_mirror: 4-bit multiplicative trim, enable and the three bias masters
+.subckt trim_mirror VDD VSS EN IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX
+* IREF sources the trim master current, 8.0 nA (tt, 27 C), into ptat_ref.
+* I_B = IREF (19 + code[1:0])/20 (21 + 10 TRIM3)/(17 - 3 TRIM2) (13/11), 11 to 23 nA at tt.
 
-* trim master and units
-* A unit is w=0.75u l=30u at 0.39 nA, V_SG 0.27 V at tt, 27 C and 0.19 V at ff, 70 C.
+* enable inverter
+* ENB drives only the gates of the series switches. The pull-down is a long stack to keep its
+* off leak in pA. The switches are narrow and short, since a gate at VSS tunnels out of its
+* diode node with a current that moves with the supply.
+xenp ENB EN VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xenn ENB EN ENS VSS sg13_lv_nmos w=0.15u l=80u
+xenm ENS EN VSS VSS sg13_lv_nmos w=0.15u l=80u
+
+* master clamps
+* While EN is low every PMOS that mirrors a master is off with V_SG = 0. Every PMOS gate
+* that sits at VSS while EN is low tunnels from VDD into its gate pin (EN or TRIMn), which
+* is supply current of the IP, so the clamps, inverters and pull-ups are kept small.
+xclo PB_OTA EN VDD VDD sg13_lv_pmos w=0.15u l=1u
+xcli PB_IN EN VDD VDD sg13_lv_pmos w=0.15u l=1u
+xclf PB_FIX EN VDD VDD sg13_lv_pmos w=0.15u l=1u
+
+* PMOS unit: w=0.75u l=30u, 0.4 nA in the master
+* Every trimmed array sums through a cascode on PB_FIX, which holds the unit drains 0.15 V
+* below VDD. An off unit then has almost no gate-drain tunnelling or junction leak, and the
+* unit currents do not move with the supply.
+
+* fine stage: 19 units and TRIM0, 2 TRIM1
 xmt IREF IREF VDD VDD sg13_lv_pmos w=15u ng=20 l=30u $ 20 units
-xu UD IREF VDD VDD sg13_lv_pmos w=10.5u ng=14 l=30u $ 14 units, always on
-xb0 UD G0 VDD VDD sg13_lv_pmos w=0.75u l=30u
-xb1 UD G1 VDD VDD sg13_lv_pmos w=1.5u ng=2 l=30u
-xb2 UD G2 VDD VDD sg13_lv_pmos w=3u ng=4 l=30u
-xb3 UD G3 VDD VDD sg13_lv_pmos w=6u ng=8 l=30u
+xu1 UD1 IREF VDD VDD sg13_lv_pmos w=14.25u ng=19 l=30u
+xb0 UD1 G0 VDD VDD sg13_lv_pmos w=0.75u l=30u
+xb1 UD1 G1 VDD VDD sg13_lv_pmos w=1.5u ng=2 l=30u
+xcs1 SUM1 PB_FIX UD1 VDD sg13_lv_pmos w=8u l=2u
 
-* unit cascode
-* UD sits 0.15 V below VDD. An off unit then has almost no gate-drain tunnelling or
-* junction leak, and the unit currents do not move with the supply. The gate is on
-* PB_FIX because that master does not depend on the code.
-xcas SUM PB_FIX UD VDD sg13_lv_pmos w=8u l=2u       $ gm/ID 31, V_SG 0.25 V at 8 nA
+* coarse stage: TRIM2 takes 3 of 17 units out of the diode (17/14), TRIM3 adds 10 to the
+* 21 output units (31/21). Both bits act in one mirror, on opposite sides, so the factors
+* multiply and only one NMOS fold follows the fine stage.
+xd2 PD2 PD2 VDD VDD sg13_lv_pmos w=10.5u ng=14 l=30u
+xb2 PD2 G2 VDD VDD sg13_lv_pmos w=2.25u ng=3 l=30u
+xu2 UD2 PD2 VDD VDD sg13_lv_pmos w=15.75u ng=21 l=30u
+xb3 UD2 G3 VDD VDD sg13_lv_pmos w=7.5u ng=10 l=30u
+xcs2 SUM2 PB_FIX UD2 VDD sg13_lv_pmos w=8u l=2u
 
 * bit switches
-* TRIMn high ties Gn to IREF, low pulls Gn to VDD. Pass and pull-up devices are equal, so
-* one off leak (7 pA at ff, 70 C) reaches IREF for each bit whatever the code. The
-* inverters swing down to VLOW, not VSS, because a pass gate at VSS tunnels tens of pA
-* out of IREF, and that current moves with the supply.
-xi0p T0N TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=1u
+* TRIMn high ties Gn to its stage's diode, low pulls Gn to VDD. Pass and pull-up devices are
+* equal, so one off leak reaches the diode for each bit whatever the code.
+* The inverters swing down to VLOW, not VSS, because a pass gate at VSS tunnels tens of pA
+* out of the diode, and that current moves with the supply.
+xi0p T0N TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xi0n T0N TRIM0 VLOW VSS sg13_lv_nmos w=0.15u l=4u
-xp0 G0 T0N IREF VDD sg13_lv_pmos w=0.15u l=4u
-xr0 G0 TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=4u
-xi1p T1N TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=1u
+xp0 G0 T0N IREF VDD sg13_lv_pmos w=0.15u l=1u
+xr0 G0 TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=1u
+xi1p T1N TRIM1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xi1n T1N TRIM1 VLOW VSS sg13_lv_nmos w=0.15u l=4u
-xp1 G1 T1N IREF VDD sg13_lv_pmos w=0.15u l=4u
-xr1 G1 TRIM1 VDD VDD sg13_lv_pmos w=0.15u l=4u
-xi2p T2N TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=1u
+xp1 G1 T1N IREF VDD sg13_lv_pmos w=0.15u l=1u
+xr1 G1 TRIM1 VDD VDD sg13_lv_pmos w=0.15u l=1u
+* TRIM2's units sit in the diode and must be on while TRIM2 is low, so its pass gate takes a
+* second inversion (T2P) that also swings to VLOW, and the pull-up takes T2N.
+xi2p T2N TRIM2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xi2n T2N TRIM2 VLOW VSS sg13_lv_nmos w=0.15u l=4u
-xp2 G2 T2N IREF VDD sg13_lv_pmos w=0.15u l=4u
-xr2 G2 TRIM2 VDD VDD sg13_lv_pmos w=0.15u l=4u
-xi3p T3N TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=1u
+xj2p T2P T2N VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xj2n T2P T2N VLOW VSS sg13_lv_nmos w=0.15u l=4u
+xp2 G2 T2P PD2 VDD sg13_lv_pmos w=0.15u l=1u
+xr2 G2 T2N VDD VDD sg13_lv_pmos w=0.15u l=1u
+xi3p T3N TRIM3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xi3n T3N TRIM3 VLOW VSS sg13_lv_nmos w=0.15u l=4u
-xp3 G3 T3N IREF VDD sg13_lv_pmos w=0.15u l=4u
-xr3 G3 TRIM3 VDD VDD sg13_lv_pmos w=0.15u l=4u
+xp3 G3 T3N PD2 VDD sg13_lv_pmos w=0.15u l=1u
+xr3 G3 TRIM3 VDD VDD sg13_lv_pmos w=0.15u l=1u
 
 * low rail for the inverters, about VDD - 0.76 V
 xva VLOW_A VLOW_A VDD VDD sg13_lv_pmos w=0.15u l=20u
 xvb VLOW VLOW VLOW_A VDD sg13_lv_pmos w=0.15u l=20u
-xvn VLOW FIX_A VSS VSS sg13_lv_nmos w=0.3u l=60u    $ one finger of xnfa, 1.2 nA
+xev VLOW_S ENB VLOW VDD sg13_lv_pmos w=0.15u l=1u
+xvn VLOW_S FIX_A VSS VSS sg13_lv_nmos w=0.15u l=120u  $ one finger of xnfa, 1.2 nA
 
-* NMOS finger: bottom w=0.3u l=60u, middle w=0.5u l=20u, top w=0.15u l=6u, 1.15 nA
+* NMOS finger: bottom w=0.15u l=120u, middle w=0.5u l=20u, top w=0.15u l=6u, 1.15 nA
 * lv NMOS has gds/ID of 0.3 to 0.45 /V at every length, so each leg is a stack of three.
-* The bottom devices are long so that their VDS stays near 4 UT at ff, 70 C, and the
-* top devices are narrow to cut gate-drain tunnelling into the diode nodes.
+* The bottom devices are narrow and long so that their VDS stays above 4 UT at ff, 70 C.
+* With 0.3/60 um it fell to 2.6 UT, where a few mV of cascode error moved each 1:1 stage by
+* 0.7%, more at low codes, and squeezed the fine steps at ff. The top devices are narrow to
+* cut gate-drain tunnelling into the diode nodes.
+* Every NMOS leg that hangs from a PMOS diode has a PMOS switch in series, off while EN is
+* low, because an off lv NMOS still leaks nA at ff and 70 C and the diode would copy it.
 
-* unit sum, 7 fingers
-xnsa SUM_A SUM_A VSS VSS sg13_lv_nmos w=2.1u ng=7 l=60u $ gm/ID 26
-xnsb SUM_B SUM_B SUM_A VSS sg13_lv_nmos w=3.5u ng=7 l=20u
-xnsc SUM SUM SUM_B VSS sg13_lv_nmos w=1.05u ng=7 l=6u
+* fine sum into the TRIM2 stage, 7 fingers each
+xn1a S1A S1A VSS VSS sg13_lv_nmos w=1.05u ng=7 l=120u
+xn1b S1B S1B S1A VSS sg13_lv_nmos w=3.5u ng=7 l=20u
+xn1c SUM1 SUM1 S1B VSS sg13_lv_nmos w=1.05u ng=7 l=6u
+xo1a O1A S1A VSS VSS sg13_lv_nmos w=1.05u ng=7 l=120u
+xo1b O1B S1B O1A VSS sg13_lv_nmos w=3.5u ng=7 l=20u
+xo1c O1C SUM1 O1B VSS sg13_lv_nmos w=1.05u ng=7 l=6u
+xe1 O1C ENB PD2 VDD sg13_lv_pmos w=0.15u l=1u
 
-* PB_OTA sink, 13 fingers
-xnoa OTA_A SUM_A VSS VSS sg13_lv_nmos w=3.9u ng=13 l=60u
-xnob OTA_B SUM_B OTA_A VSS sg13_lv_nmos w=6.5u ng=13 l=20u
-xnoc PB_OTA SUM OTA_B VSS sg13_lv_nmos w=1.95u ng=13 l=6u
-
-* PB_IN sink, 14 fingers (14/13 = 1.077)
-xnia IN_A SUM_A VSS VSS sg13_lv_nmos w=4.2u ng=14 l=60u
-xnib IN_B SUM_B IN_A VSS sg13_lv_nmos w=7u ng=14 l=20u
-xnic PB_IN SUM IN_B VSS sg13_lv_nmos w=2.1u ng=14 l=6u
+* trimmed sum, 11 fingers, split into PB_OTA (13) and PB_IN (14, 1.077)
+xn3a S3A S3A VSS VSS sg13_lv_nmos w=1.65u ng=11 l=120u
+xn3b S3B S3B S3A VSS sg13_lv_nmos w=5.5u ng=11 l=20u
+xn3c SUM2 SUM2 S3B VSS sg13_lv_nmos w=1.65u ng=11 l=6u
+xnoa OTA_A S3A VSS VSS sg13_lv_nmos w=1.95u ng=13 l=120u
+xnob OTA_B S3B OTA_A VSS sg13_lv_nmos w=6.5u ng=13 l=20u
+xnoc OTA_C SUM2 OTA_B VSS sg13_lv_nmos w=1.95u ng=13 l=6u
+xnia IN_A S3A VSS VSS sg13_lv_nmos w=2.1u ng=14 l=120u
+xnib IN_B S3B IN_A VSS sg13_lv_nmos w=7u ng=14 l=20u
+xnic IN_C SUM2 IN_B VSS sg13_lv_nmos w=2.1u ng=14 l=6u
 
 * PB_FIX: 6 units into 2 fingers, 13 fingers out
 xuf FIX_D IREF VDD VDD sg13_lv_pmos w=4.5u ng=6 l=30u
-xnfa FIX_A FIX_A VSS VSS sg13_lv_nmos w=0.6u ng=2 l=60u
+xnfa FIX_A FIX_A VSS VSS sg13_lv_nmos w=0.3u ng=2 l=120u
 xnfb FIX_B FIX_B FIX_A VSS sg13_lv_nmos w=1u ng=2 l=20u
 xnfc FIX_D FIX_D FIX_B VSS sg13_lv_nmos w=0.3u ng=2 l=6u
-xnxa FIXO_A FIX_A VSS VSS sg13_lv_nmos w=3.9u ng=13 l=60u
+xnxa FIXO_A FIX_A VSS VSS sg13_lv_nmos w=1.95u ng=13 l=120u
 xnxb FIXO_B FIX_B FIXO_A VSS sg13_lv_nmos w=6.5u ng=13 l=20u
-xnxc PB_FIX FIX_D FIXO_B VSS sg13_lv_nmos w=1.95u ng=13 l=6u
+xnxc FIXO_C FIX_D FIXO_B VSS sg13_lv_nmos w=1.95u ng=13 l=6u
 
-* masters, 15 nA at V_SG 0.39 V (tt, 27 C)
+* masters, 15 nA at V_SG 0.39 V (tt, 27 C), each over its enable switch
 xmo PB_OTA PB_OTA VDD VDD sg13_lv_pmos w=1u l=20u
 xmi PB_IN PB_IN VDD VDD sg13_lv_pmos w=1u l=20u
 xmf PB_FIX PB_FIX VDD VDD sg13_lv_pmos w=1u l=20u
+xeo OTA_C ENB PB_OTA VDD sg13_lv_pmos w=0.15u l=1u
+xei IN_C ENB PB_IN VDD sg13_lv_pmos w=0.15u l=1u
+xef FIXO_C ENB PB_FIX VDD sg13_lv_pmos w=0.15u l=1u
 
 * estimated wire loads
-cwud UD VSS 5f
-cwsum SUM VSS 3f
+cwud1 UD1 VSS 5f
+cwud2 UD2 VSS 5f
+cwsum1 SUM1 VSS 3f
+cwsum2 SUM2 VSS 3f
+cwpd2 PD2 VSS 3f
 cwfix FIX_D VSS 2f
 cwlow VLOW VSS 3f
 cwota PB_OTA VSS 5f

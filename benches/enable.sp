@@ -1,0 +1,23 @@
+* asclowpass enable: supply current with EN low, and the restart when EN rises again
+.include ../ip/asclowpass.spice
+.include fixture.spice
+.param tramp=1m ten={tramp} toff=20m ton=25m vdiff=50m
+
+vp inp_src mid dc {vdiff/2} ac 0.5
+vn inn_src mid dc {-vdiff/2} ac -0.5
+
+.save v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(en) v(vdd)
+.tran 10u 50m 0 20u
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+alterparam vdiff = 0
+.include pick_code.ctl
+alterparam vdiff = 50m
+reset
+run
+wrdata enable.dat v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(en)
+.endc
+.end
