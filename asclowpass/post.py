@@ -11,6 +11,8 @@ from . import measure
 
 OUT = ("v(outp)", "v(outn)")
 SOURCE = ("v(inp_src)", "v(inn_src)")
+STARTED_GAIN_ERROR = 0.5
+STARTED_RAIL = 0.1
 
 
 def run_folder():
@@ -69,10 +71,15 @@ def startup(folder):
     time, vout, vin = table["time"], difference(table, OUT), difference(table, SOURCE)
     common = 0.5 * (table[OUT[0]] + table[OUT[1]])
 
-    # a filter that ends on the wrong value has not started, whatever it settles to
+    # A filter that ends on the wrong value has not started, whatever it settles to. With
+    # mismatch the output sits off the 50 mV input by its offset (7.8 mV sigma at tt), so half
+    # of the input either way is allowed, and the common mode must be off both rails.
     final_gain = np.mean(vout[-20:]) / np.mean(vin[-20:])
     say("final_gain", final_gain)
-    if abs(final_gain - 1.0) > 0.2:
+    level = np.mean(common[-20:])
+    started = abs(final_gain - 1.0) <= STARTED_GAIN_ERROR
+    started &= STARTED_RAIL < level < np.max(table["v(vdd)"]) - STARTED_RAIL
+    if not started:
         say("settle_ms", (time[-1] - time[0]) * 1e3)
         return
     settle = max(measure.settling_time(time, vout, 0.01), measure.settling_time(time, common, 0.01))

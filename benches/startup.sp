@@ -1,7 +1,9 @@
 * asclowpass startup: 1 ms supply ramp with 50 mV differential DC at the input
 .include ../ip/asclowpass.spice
 .include fixture.spice
-.param tramp=1m ten={tramp} vdiff=50m
+* EN rises 2 us after the ramp ends. With both edges at the same instant, ngspice stopped with
+* "timestep too small" at ff, 1.08 V and 70 C, while the supply current was still below 1 pA.
+.param tramp=1m ten={tramp+2u} vdiff=50m
 
 vp inp_src mid dc {vdiff/2} ac 0.5
 vn inn_src mid dc {-vdiff/2} ac -0.5

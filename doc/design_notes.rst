@@ -160,7 +160,12 @@ Extracted capacitance of the pair wells
    INN (two wells)      473.9          157.7
    ===================  =============  ===============
 
-   Each well is 7.4 by 32.02 um.
+   Each well is 7.4 by 32.02 um. With the kit's well junction data (70 aF/um^2 and 471 aF/um at
+   zero bias, the outer junction of its isolbox diode model), the wells of one input come to
+   89 fF at the 0.40 V internal common mode and 84 fF at 0.6 V. ip/asclowpass.spice carries these
+   as the cnw capacitors at X, Y and the filter input (Y drives two OTA inputs). Leaving them
+   out raises f_-3dB by 0.6% at tt (trim bench at code 7, 995.7 Hz against 1001.7 Hz on the
+   earlier design).
 
 Transconductance after extraction
    The row g_ota holds the extracted OTA to within about 6% of the schematic's range over the
@@ -182,15 +187,17 @@ Rules bench gave no figure
 Enable and trim rework
 ----------------------
 
-trim_mirror now has an EN port and a multiplicative trim. The fine bits switch 1 and 2 units on
-top of 19 in the first PMOS stage, TRIM2 switches 3 units on top of 14 in a second stage and
-TRIM3 switches 10 units on top of 21 in a third, each stage folded through a 1:1 NMOS stack. The
-split into PB_OTA and PB_IN comes after the third stage. While EN is low, PMOS clamps hold the
-masters at VDD and a PMOS switch cuts every NMOS leg that hangs from a PMOS diode, in both blocks.
+trim_mirror now has an EN port and a multiplicative trim in two PMOS stages. The fine bits
+switch 1 and 2 units on top of 19 at the output of the first stage (the trim master). In the
+coarse stage TRIM2 takes 3 of 17 units out of the diode (17/14) and TRIM3 adds 10 units to the
+21 at its output (31/21), so both factors act in one mirror and multiply. One 1:1 NMOS fold
+joins the two stages, and a second one feeds the split into PB_OTA (13 fingers) and PB_IN (14).
+While EN is low, PMOS clamps hold the masters at VDD and a PMOS switch cuts every NMOS leg that
+hangs from a PMOS diode, in both blocks.
 
 Switch gates at VSS moving I_B with the supply
    The first series switches (0.5/2 um) tunnelled 17 pA each from PG and IREF into their gates,
-   and with those in the three trim stages I_B moved 1.9% over the supply at ff. Switches of
+   and with those in the trim stages I_B moved 1.9% over the supply at ff. Switches of
    0.15/1 um bring the reference part to 0.3%. Driving the gates down to VLOW instead starved
    the master legs (I_B of 3 nA), because only 0.24 V of V_SG remains at 1.08 V.
 
@@ -207,30 +214,50 @@ Enable-off current into the gate pins
    With EN low, the clamps (0.5/5 and 0.3/5 um), the inverter pull-ups and the trim pull-ups
    have VDD on the channel and VSS on the gate, and tunnelled 2.6 nA into EN and 0.27 nA into a
    low TRIM pin at ff_wcs. Every such device is now 0.15 um wide and 0.5 or 1 um long, which
-   brings the two blocks from 3.9 nA to 1.3 nA at ff (bias bench, idd_off_na).
+   brings the two blocks from 3.9 nA to 1.1 nA at ff (bias bench, idd_off_na).
 
 EN inverters leaking
    A pull-down of two 0.15/20 um NMOS leaked 0.32 nA at ff and 70 C. Two 0.15/80 um devices
    leak a quarter of that.
 
-Fine steps squeezed at fast and hot
-   With 0.3/60 um bottoms, the NMOS stacks ran their bottom devices at 2.6 U_T of V_DS at ff and
-   70 C. A few mV of cascode error then changed each 1:1 stage's gain by 0.7% at low codes and
-   0.2% at high codes, which squeezed the fine steps and widened the segment steps to 6.1%. The
-   bottoms are now 0.15/120 um (same area, higher V_GS), which helps only part of the way.
+Three trim stages: steps of 5.9% and 1.35% over the supply when hot
+   The first multiplicative trim had the fine bits, TRIM2 and TRIM3 in three PMOS stages joined
+   by three NMOS folds. At ff_wcs and 70 C the folds' gains moved with current, so the fine steps
+   shrank to 4.2% and the step from code 7 to 8 grew to 5.9%, and each fold added about 0.2% to
+   the change of I_B from 1.08 to 1.32 V (1.35% in all). Putting TRIM2 on the diode side and
+   TRIM3 on the output side of one mirror removes a fold. The largest step is now 5.27% at every
+   corner and the supply change at ff_wcs is 1.15%.
 
-Open points
------------
+Trim range short of two spare codes at the passive crossings
+   With f_-3dB at code 0 of 951 Hz at ss_bcs and 536 Hz at ff_wcs (trim bench, schematic bias
+   with the OTA extracted), the crossings need a range of 1.78 in f_-3dB, while codes 0 to 15
+   give 1.92. f_-3dB grows a little slower than I_B (2.07 from code 0 to 15), because g_mb/I_D of
+   the pair falls as the current rises. Two spare codes at each end would need about 2.16, and
+   with steps of at most 5.5% four bits give at most 1.055^15 = 2.23 only with every step at
+   the limit. Three attempts were run: the linear trim (codes 2 and 13, but a 7.1% first step),
+   the three-stage trim (codes 1 and 15) and the two-stage trim (codes 1 and 14). The reference
+   resistor (l=219u) centres the range, so that both crossings keep about 10% of f_-3dB between
+   the end code and the edge of the 950 to 1050 Hz window. The row trim_code_range stays open
+   with this figure.
 
-Current with EN low
-   The enable now cuts the masters, but the EN-low current of the two bias blocks is still
-   1.3 nA at ff (bias bench, idd_off_na). The enable bench holds the whole IP to 10 nA.
+Change of I_B with the supply at ff_wcs
+   bias_supply reads 1.15% at ff_wcs and 70 C (limit 1%, 0.91% at ff). With the code held, the
+   reference moves 0.52% from 1.08 to 1.32 V there, each NMOS fold and the master sinks about
+   0.2%, and the consumer copy 0.18%. The three attempts were the one-fold linear trim (0.88%),
+   the three-stage trim (1.35%) and the two-stage trim (1.15%). The locked f3db_trimmed row over
+   the same supply range holds at ff_wcs (1003 to 1010 Hz at 27 C), and the row stays open with
+   this figure.
 
-Trim steps at fast and hot
-   The largest step between adjacent codes is 5.5% at ff and 5.9% at ff_wcs against 5.5%, from
-   the squeezed fine steps above. The step at tt is 5.26%.
+Mismatch spread of the trimmed current
+   With the reference's 0.5/10 um PTAT device, 8 mismatch samples of the trim bench at tt
+   spread f_-3dB at code 0 by 6.2% (sigma). The larger pair (1/40 and 16/40 um), NMOS mirror
+   bottoms of 160 um^2 a finger and one fold fewer bring it to about 2.5%, and IREF alone to
+   1.3% (20 samples of the bias bench at tt). The rest comes from the folds' narrow bottoms and
+   the 1/20 um masters against the OTA tails.
 
-Supply change of I_B at fast and hot
-   bias_supply reads 1.07% at ff and 1.35% at ff_wcs. Each added trim stage adds about 0.2% of
-   supply change through its NMOS stack, and I_B is lower at ff_wcs, so the fixed tunnelling
-   currents weigh more.
+Common-mode loop measured as noise at ss
+   The cmfb bench broke each loop with a 1 GH choke and a 1 F injection cap. At ss and ss_bcs
+   the Y loop's response jumped by 40 dB between adjacent points and the bench read 44.7 degrees
+   at ss_bcs, and 376 degrees at ss. The two elements put admittances about 18 decades apart on
+   one node, beyond double precision. A 1 uF injection cap gives the same figures at tt and ff
+   (71.4 and 67.8 degrees) and a smooth response at ss (73.0 degrees).

@@ -7,9 +7,10 @@ changed in four places: trim_mirror gained the PB_IN output for G1, the measured
 replaced the planning value, the OTA's output branches carry I_B + I_s, and the trim bench holds
 its code over temperature and supply. The changed plan went to a fresh reviewer with the
 specification alone, whose findings are CR-1 to CR-4. SR-1 and SR-2 are two cases from a second
-reading of the plan. Every result below is from a schematic simulation (no layout exists yet):
-the sign-off run inside .ci/run on the commit that carries this table, and for the noise split
-``make noise-split`` on the same commit.
+reading of the plan. The results in this first table are from the first cut, all on the
+schematic: the sign-off run inside .ci/run whose figures were recorded in commit cec31fc, and for
+the noise split ``make noise-split`` on the same commit. The second round, below it, covers the
+enable, the trim, the corners and the drawn OTA.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +132,130 @@ the sign-off run inside .ci/run on the commit that carries this table, and for t
 Checked and found sound by the reviewers: the node equations and Q = sqrt(C2/C1), the factor of
 two of the floating caps, the tail and buffer headroom at ss, 0 C, 1.08 V, the bulk-source
 junctions at ff, 70 C, 1.32 V, linearity with the kit's slope factor, and the CPU time of CI.
+
+Second round: enable, trim, corners and the drawn OTA
+-----------------------------------------------------
+
+Three runs on the whole IP showed where the first cut fell short (RV-1 to RV-4). The changed
+plan (Changes to the plan) went to a fresh reviewer with the specification alone, whose
+findings are PR-1 to PR-9. Unless a row names another run, every figure is from the sign-off
+run inside .ci/run, with the OTA extracted from its drawn layout and the other blocks on the
+schematic, on the commit that carries this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it, and its result
+   * - RV-1
+     - EN low did not stop the IP. The NMOS master sinks in trim_mirror leaked at V_GS = 0,
+       PB_OTA, PB_IN and PB_FIX sat at 1.09 to 1.10 V, and every tail and source mirrored the
+       leak: 4.9 nA at tt, 2.2 nA at ss and 70 nA at ff, 70 C, 1.32 V.
+     - serious
+     - trim_mirror gets an EN port. PMOS clamps hold the three masters at VDD while EN is low,
+       and a PMOS switch cuts every NMOS leg that hangs from a PMOS diode, in ptat_ref as well.
+     - enable bench, rows enable_off_current (at most 10 nA), enable_resettle (at most 5 ms)
+       and enable_restart_current (at most 2%): see the EN-low table in README.md.
+   * - RV-2
+     - The filter rows ran at code 7 at every corner, while the trim picks other codes away
+       from tt.
+     - serious
+     - Every whole-filter bench picks its own code first (benches/pick_code.ctl, 27 C and
+       1.2 V at the corner's process and passives) and prints it.
+     - Every filter bench prints ``code``. Codes picked: 7 (tt), 11 (ss), 4 (ff), 1 (ss_bcs),
+       14 (ff_wcs).
+   * - RV-3
+     - measure.f3db interpolated linearly in dB between two points, and read 5 to 14% low on a
+       sparse sweep of an exact 1 kHz Butterworth response.
+     - minor
+     - A spline in log frequency over the points around the crossing, and a clear error for a
+       sweep too coarse for 0.5%.
+     - tests/test_measure.py: uneven and sparse grids within 0.5%, a coarse sweep refused.
+       Passed.
+   * - RV-4
+     - At ff with wcs passives the trim picked code 13, and with mismatch codes 12 to 15, one
+       sample at code 15 with 929 Hz. The passive crossings, not ss and ff, are the ends of the
+       trim, and the first step was 7.1%.
+     - serious
+     - Passive crossings ss_bcs and ff_wcs as corners of every row. A multiplicative trim in two
+       PMOS stages (steps 4.5 to 5.3%), a larger PTAT pair and NMOS mirror, and the reference
+       resistor set so that both crossings keep about 10% of f_-3dB to spare.
+     - Row f3db_trimmed_mismatch (12 samples at ss, ff, ss_bcs and ff_wcs): see the mismatch
+       table in README.md. Row trim_step (at most 5.5%): 5.27% at worst. Row trim_code_range
+       (codes 2 to 13) is not met: codes 1 and 14 at the crossings, open in signoff/pending
+       (doc/design_notes.rst, Trim range short of two spare codes).
+   * - PR-1
+     - With clamps alone the master sinks would still leak from VDD, about 10 nA at ff, 70 C.
+     - serious
+     - A long PMOS switch, off while EN is low, in series with each master leg, and the same in
+       ptat_ref and the trim stages.
+     - enable bench, EN-low current of the whole IP: 7.6 nA at ff and 7.5 nA at ff_wcs, of
+       which the two bias blocks draw 1.1 nA (bias bench, idd_off_na).
+   * - PR-2
+     - CMC is not clamped, so the CMFB's leakage could be mirrored into the steered sources.
+     - serious
+     - None. The CMC node is a PMOS diode fed only by NMOS sense pairs whose tails are off once
+       PB_FIX is clamped, so it carries pA.
+     - enable bench: the whole IP with EN low stays within 10 nA at every corner (7.6 nA at
+       worst, at ff).
+   * - PR-3
+     - A start-up that is not tied to EN injects while EN is low, or never fires when EN rises
+       at a steady supply.
+     - serious
+     - The kick device injects only while EN is high (xs2), and xs5 pulls the kick node down
+       while EN is low, so it fires when EN rises.
+     - Row startup_enable_timing (10 ms ramp, EN at 5 ms and at 11 ms, ss and ff): 9.8 to
+       12.5 ms from the start of the ramp. enable bench, resettle_ms: 1.1 to 1.4 ms.
+   * - PR-4
+     - The enable bench could pass a dead IP: with no input the 1% band has no fixed reference,
+       and 20 ms is seven times the expected restart.
+     - serious
+     - 50 mV of DC at the input, the output must come back within 1% of its value before EN
+       fell, the supply current within 2%, and the re-settling row is tightened to 5 ms. The
+       EN-low current stays a transient figure (the EN-low operating point converges only
+       through the transient fallback).
+     - enable bench: resettle_ms 1.1 to 1.4 ms, idd_restart_pct at most 0.03%. tests/test_post.py
+       checks the figures on a synthetic record, and a record that ends unsettled reads as the
+       whole window.
+   * - PR-5
+     - Two factors taken from one diode add instead of multiplying (code 11 to 12 would step
+       20%), and a factor on PB_OTA alone would move G1 against G3.
+     - serious
+     - TRIM2 takes units out of the coarse diode and TRIM3 adds units at its output, so the
+       factors multiply, and both act ahead of the split into PB_OTA and PB_IN.
+     - bias bench: trim_step_pct 5.27% at worst, trim_monotonic 1 at every corner, pb_in_ratio
+       1.0769 to 1.0770. ota bench, row g1_g3_match: within 0.19 dB.
+   * - PR-6
+     - With F3/F2 = 1.218 the step from code 7 to 8 is 5.2%, with little margin to 5.5%.
+     - minor
+     - F2 = 17/14 and F3 = 31/21 (F2 squared within 0.1%), so every segment boundary steps 4.9
+       to 5.0%.
+     - bias bench: every step 4.4 to 5.27% at every corner.
+   * - PR-7
+     - Codes 2 to 13 leave only about 2.8% to centre the range at the crossings.
+     - minor
+     - Centre with the reference resistor (l=219u) once the reference was final. The two spare
+       codes at each end are out of reach (doc/design_notes.rst).
+     - trim bench: f_-3dB at code 0 is 951 Hz at ss_bcs and at code 15 is 1049 Hz at ff_wcs,
+       about 10% from the window edges at both ends.
+   * - PR-8
+     - Sixteen AC runs for each code search make the mismatch rows cost about two CPU hours.
+     - minor
+     - The search runs codes 0 and 15, then halves the interval four times (six AC runs).
+     - Same codes as the full search at tt (code 7). CI wall time in README.md.
+   * - PR-9
+     - The supply for the 27 C reading is not stated, and the search and the run must share one
+       mismatch sample.
+     - minor
+     - The code is picked at 1.2 V and 27 C, and f3db_trimmed is the worst of 1.08, 1.2 and
+       1.32 V at 27 C. signoff keeps a run's mismatch sample across alterparam and reset.
+     - trim bench: f3db_108_hz, f3db_120_hz and f3db_132_hz printed at every corner.
+
+Checked and found sound by the second reviewer: EN high before VDD, clamp leakage with EN high,
+a monotonic trim, the trim range of about 2.08 in current, reaching 1 kHz with mismatch at both
+crossings, the corner set against the specification's ranges, and a reference sigma near 1%.
+The reviewer suggested the mismatch phase-margin row also at ff_wcs, which was added.

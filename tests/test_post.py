@@ -43,3 +43,33 @@ def test_enable_unsettled_counts_whole_record(tmp_path, capsys):
     post.enable(tmp_path)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["resettle_ms"]) == pytest.approx(25, rel=1e-6)
+
+
+def write_startup(folder, time, vout, common, vdd=1.08):
+    header = "time v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(vdd)"
+    rows = np.column_stack([time, common + vout / 2, common - vout / 2, 0.54 + 0.025 + 0 * time,
+                            0.54 - 0.025 + 0 * time, 0 * time, np.minimum(vdd, time / 1e-3 * vdd)])
+    np.savetxt(folder / "startup.dat", rows, header=header, comments="")
+
+
+def startup_figures(folder, capsys):
+    post.startup(folder)
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+# startup post step
+@pytest.mark.parametrize("offset", [0.0, 0.012, -0.012])
+def test_startup_with_offset_has_started(tmp_path, capsys, offset):
+    time = np.linspace(0, 30e-3, 3001)
+    vout = (0.05 + offset) * (1 - np.exp(-np.maximum(time - 1e-3, 0) / 0.5e-3))
+    write_startup(tmp_path, time, vout, 0.7 + 0 * time)
+    figures = startup_figures(tmp_path, capsys)
+    assert figures["settle_ms"] == pytest.approx(1 + 0.5 * np.log(100), rel=0.02)
+
+
+@pytest.mark.parametrize("vout, common", [(0.0, 0.7), (0.05, 1.05), (0.05, 0.02), (0.5, 0.7)])
+def test_startup_dead_filter_counts_whole_record(tmp_path, capsys, vout, common):
+    time = np.linspace(0, 30e-3, 3001)
+    write_startup(tmp_path, time, vout + 0 * time, common + 0 * time)
+    assert startup_figures(tmp_path, capsys)["settle_ms"] == pytest.approx(30, rel=1e-6)

@@ -20,7 +20,7 @@ FILTER_BENCHES = ["bias", "trimleak", "ota", "cmstep", "buffer", "lowpass", "tri
 CELL_BENCHES = ["ota_cell"]
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
-ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*) at (\w+)$")
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*?) at (\w+)(?:;.*)?$")
 
 
 def corner_block(name, process, vdd, temp, passives):
@@ -32,6 +32,13 @@ def write_config(source, target):
     text = source.read_text()
     for name, corner in CROSSINGS.items():
         text += corner_block(name, **corner)
+
+    # the drawn cell's own configuration has only the locked corners
+    for name in PASSIVE_CROSSINGS:
+        if f'name = "{name}"' not in text:
+            process, passives = name.split("_")
+            vdd, temp = (1.08, 0) if process == "ss" else (1.32, 70)
+            text += corner_block(name, process, vdd, temp, passives)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
 
