@@ -116,6 +116,19 @@ Noise split counted twice
    tools/noise_split.py adds each device's sources in power, each once, and the shares then add
    up to 100.0%.
 
+Start-up judged by a gain that the offset moves
+   The startup bench counted a run whose final output was more than 20% off its 50 mV input
+   as not started. With mismatch at ss, 2 of 10 samples ended at 1.21 times the input, because
+   of 10 mV of output offset, and read 30 ms although they settled in 2.6 ms. A run now counts
+   as not started when the output carries less than half or more than 1.5 times the input, or
+   its common mode is within 0.1 V of a rail (tests/test_post.py).
+
+EN edge on the end of the ramp
+   With EN rising at the very instant the 1 ms ramp ended, the startup bench stopped with
+   "timestep too small" at ff, 1.08 V and 70 C (a crossing), with the supply current still
+   below 1 pA. EN now rises 2 us after the ramp ends. EN rising partway up a ramp and 1 ms
+   after it are kept as the row startup_enable_timing.
+
 OTA layout
 ----------
 

@@ -1,6 +1,6 @@
 * ptat_ref: PTAT current reference with start-up and enable
 .subckt ptat_ref VDD VSS EN IREF
-* IREF sinks 8.0 nA (tt, 27 C), proportional to T, out of the trim master in trim_mirror
+* IREF sinks 7.9 nA (tt, 27 C), proportional to T, out of the trim master in trim_mirror
 
 * enable inverter
 * EN drives the low-active PMOS clamps directly, so no NMOS gate sits at VDD while EN is low.

@@ -1,7 +1,7 @@
 * trim_mirror: 4-bit multiplicative trim, enable and the three bias masters
 .subckt trim_mirror VDD VSS EN IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX
-* IREF sources the trim master current, 8.0 nA (tt, 27 C), into ptat_ref.
-* I_B = IREF (19 + code[1:0])/20 (21 + 10 TRIM3)/(17 - 3 TRIM2) (13/11), 11 to 23 nA at tt.
+* IREF sources the trim master current, 7.9 nA (tt, 27 C), into ptat_ref.
+* I_B = IREF (19 + code[1:0])/20 (21 + 10 TRIM3)/(17 - 3 TRIM2) (13/11), 10.6 to 21.9 nA at tt.
 
 * enable inverter
 * ENB drives only the gates of the series switches. The pull-down is a long stack to keep its

@@ -71,7 +71,10 @@ def parse(lines, netlist):
 
 def table(figures, corners):
     names = sorted({(bench, key) for bench, key, _ in figures})
-    lines = ["| bench | figure | " + " | ".join(corners) + " |",
+    lines = ["Written by tools/crossings.py (make crossings): every figure of one nominal run a corner,",
+             "with the OTA extracted from build/layout/ota.gds and the other blocks on the schematic.",
+             "",
+             "| bench | figure | " + " | ".join(corners) + " |",
              "|---|---|" + "---|" * len(corners)]
     for bench, key in names:
         cells = [figures.get((bench, key, corner), "none") for corner in corners]
@@ -89,7 +92,7 @@ def main():
     write_config(pathlib.Path("signoff/asclowpass.toml"), args.out / "asclowpass.toml")
     lines = run(args.out / "asclowpass.toml", FILTER_BENCHES, corners, args.out / "filter",
                 args.jobs, args.out / "filter.log")
-    figures, rows = parse(lines, "schematic")
+    figures, rows = parse(lines, "OTA extracted")
     expected = [(bench, corner) for bench in FILTER_BENCHES for corner in corners]
 
     # the drawn OTA alone, extracted
