@@ -181,15 +181,16 @@ Extracted capacitance of the pair wells
    earlier design).
 
 Transconductance after extraction
-   The row g_ota holds the extracted OTA to within about 6% of the schematic's range over the
-   corners (31.3 to 41.7 nS). Figures from ``signoff sim signoff/ota.toml ota_cell``:
+   The row g_ota holds the extracted OTA to within 6% of the schematic's range over the corners
+   (31.5 to 39.3 nS at code 7). Figures from ``signoff sim signoff/ota.toml ota_cell`` with and
+   without ``--schematic``:
 
    ======  ================  ================
    corner  schematic (nS)    extracted (nS)
    ======  ================  ================
-   tt      36.26             36.14
-   ss      33.31             33.18
-   ff      39.28             39.13
+   tt      35.93             35.82
+   ss      33.49             33.36
+   ff      37.05             36.89
    ======  ================  ================
 
 Rules bench gave no figure

@@ -19,7 +19,7 @@ PASSIVE_CROSSINGS = ["ss_bcs", "ff_wcs"]
 FILTER_BENCHES = ["bias", "trimleak", "ota", "cmstep", "buffer", "lowpass", "trim", "noise", "startup"]
 CELL_BENCHES = ["ota_cell"]
 
-FIGURE_LINE = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[^ :]+)*): (\w+=.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*?) at (\w+)(?:;.*)?$")
 
 
@@ -58,7 +58,10 @@ def parse(lines, netlist):
     for line in lines:
         match = FIGURE_LINE.match(line)
         if match:
-            bench, corner, pairs = match.groups()
+            bench, corner, variant, pairs = match.groups()
+            if "mismatch" in variant:
+                continue
+            bench += variant
             for pair in pairs.split(", "):
                 key, _, value = pair.partition("=")
                 figures[(bench, key, corner)] = value

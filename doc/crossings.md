@@ -103,6 +103,42 @@ with the OTA extracted from build/layout/ota.gds and the other blocks on the sch
 | startup | idd_corner_temp_na | 427.47 | 480.98 | 389.12 | 535.23 |
 | startup | idd_search_na | 468.94 | 425.43 | 426.92 | 474.73 |
 | startup | settle_ms | 2.4262 | 2.2791 | 2.5368 | 2.1972 |
+| startup ten=11m tramp=10m | code | 11 | 4 | 1 | 14 |
+| startup ten=11m tramp=10m | f_code0_hz | 621.74 | 818.77 | 951.45 | 535.58 |
+| startup ten=11m tramp=10m | f_code15_hz | 1207.7 | 1585.8 | 1827.6 | 1049.3 |
+| startup ten=11m tramp=10m | f_search | 621.74..1207.7 | 818.77..1585.8 | 951.45..1827.6 | 535.58..1049.3 |
+| startup ten=11m tramp=10m | final_gain | 0.96205 | 1.0341 | 1.0155 | 0.98414 |
+| startup ten=11m tramp=10m | gain_low | -0.26422..-0.03033 | -0.21273..0.045018 | -0.29792..-0.056245 | -0.17787..0.071058 |
+| startup ten=11m tramp=10m | idd_corner_temp_na | 427.47 | 480.98 | 389.12 | 535.23 |
+| startup ten=11m tramp=10m | idd_search_na | 468.94 | 425.43 | 426.92 | 474.73 |
+| startup ten=11m tramp=10m | settle_ms | 12.426 | 12.275 | 12.538 | 12.194 |
+| startup ten=5m tramp=10m | code | 11 | 4 | 1 | 14 |
+| startup ten=5m tramp=10m | f_code0_hz | 621.74 | 818.77 | 951.45 | 535.58 |
+| startup ten=5m tramp=10m | f_code15_hz | 1207.7 | 1585.8 | 1827.6 | 1049.3 |
+| startup ten=5m tramp=10m | f_search | 621.74..1207.7 | 818.77..1585.8 | 951.45..1827.6 | 535.58..1049.3 |
+| startup ten=5m tramp=10m | final_gain | 0.96206 | 1.0341 | 1.0155 | 0.98413 |
+| startup ten=5m tramp=10m | gain_low | -0.26422..-0.03033 | -0.21273..0.045018 | -0.29792..-0.056245 | -0.17787..0.071058 |
+| startup ten=5m tramp=10m | idd_corner_temp_na | 427.47 | 480.98 | 389.12 | 535.23 |
+| startup ten=5m tramp=10m | idd_search_na | 468.94 | 425.43 | 426.92 | 474.73 |
+| startup ten=5m tramp=10m | settle_ms | 9.8482 | 9.8716 | 9.8379 | 9.8859 |
+| startup tramp=10m | code | 11 | 4 | 1 | 14 |
+| startup tramp=10m | f_code0_hz | 621.74 | 818.77 | 951.45 | 535.58 |
+| startup tramp=10m | f_code15_hz | 1207.7 | 1585.8 | 1827.6 | 1049.3 |
+| startup tramp=10m | f_search | 621.74..1207.7 | 818.77..1585.8 | 951.45..1827.6 | 535.58..1049.3 |
+| startup tramp=10m | final_gain | 0.96205 | 1.0341 | 1.0155 | 0.98414 |
+| startup tramp=10m | gain_low | -0.26422..-0.03033 | -0.21273..0.045018 | -0.29792..-0.056245 | -0.17787..0.071058 |
+| startup tramp=10m | idd_corner_temp_na | 427.47 | 480.98 | 389.12 | 535.23 |
+| startup tramp=10m | idd_search_na | 468.94 | 425.43 | 426.92 | 474.73 |
+| startup tramp=10m | settle_ms | 11.428 | 11.277 | 11.54 | 11.196 |
+| startup tramp=10u | code | 11 | 4 | 1 | 14 |
+| startup tramp=10u | f_code0_hz | 621.74 | 818.77 | 951.45 | 535.58 |
+| startup tramp=10u | f_code15_hz | 1207.7 | 1585.8 | 1827.6 | 1049.3 |
+| startup tramp=10u | f_search | 621.74..1207.7 | 818.77..1585.8 | 951.45..1827.6 | 535.58..1049.3 |
+| startup tramp=10u | final_gain | 0.96206 | 1.0341 | 1.0155 | 0.98414 |
+| startup tramp=10u | gain_low | -0.26422..-0.03033 | -0.21273..0.045018 | -0.29792..-0.056245 | -0.17787..0.071058 |
+| startup tramp=10u | idd_corner_temp_na | 427.47 | 480.98 | 389.12 | 535.23 |
+| startup tramp=10u | idd_search_na | 468.94 | 425.43 | 426.92 | 474.73 |
+| startup tramp=10u | settle_ms | 1.4421 | 1.2851 | 1.553 | 1.2025 |
 | trim | code | 11 | 4 | 1 | 14 |
 | trim | drift_pct | 4.8966 | 0.00071 | 4.5603 | 0.81144 |
 | trim | f3db_0c_hz | 998.97 | 970.62 | 980.47 | 1003.3 |
@@ -121,6 +157,24 @@ with the OTA extracted from build/layout/ota.gds and the other blocks on the sch
 | trim | idd_70c_na | 537 | 478.78 | 486.16 | 538.33 |
 | trim | idd_corner_temp_na | 427.47 | 480.98 | 389.12 | 535.23 |
 | trim | idd_search_na | 468.94 | 425.43 | 426.92 | 474.73 |
+| trim temp=27 | code | 11 | 4 | 1 | 14 |
+| trim temp=27 | drift_pct | 3.0038 | 0.58149 | 2.7955 | 1.4782 |
+| trim temp=27 | f3db_0c_hz | 998.97 | 970.62 | 980.47 | 1003.3 |
+| trim temp=27 | f3db_108_hz | 1015.1 | 976.29 | 997.3 | 1003.2 |
+| trim temp=27 | f3db_120_hz | 1016.4 | 979.21 | 998.3 | 1006.4 |
+| trim temp=27 | f3db_132_hz | 1017.3 | 982.64 | 999.19 | 1010.1 |
+| trim temp=27 | f3db_27c_hz | 1017.3 | 976.29 | 997.3 | 1010.1 |
+| trim temp=27 | f3db_70c_hz | 1047.9 | 970.62 | 1025.2 | 995.18 |
+| trim temp=27 | f3db_hz | 1017.3 | 976.29 | 997.3 | 1010.1 |
+| trim temp=27 | f_code0_hz | 621.74 | 818.77 | 951.45 | 535.58 |
+| trim temp=27 | f_code15_hz | 1207.7 | 1585.8 | 1827.6 | 1049.3 |
+| trim temp=27 | f_search | 621.74..1207.7 | 818.77..1585.8 | 951.45..1827.6 | 535.58..1049.3 |
+| trim temp=27 | gain_low | -0.26422..-0.03033 | -0.21273..0.045018 | -0.29792..-0.056245 | -0.17787..0.071058 |
+| trim temp=27 | idd_0c_na | 428.53 | 390.77 | 388.39 | 439.68 |
+| trim temp=27 | idd_27c_na | 470.1 | 423.86 | 425.97 | 476.9 |
+| trim temp=27 | idd_70c_na | 537 | 478.78 | 486.16 | 538.33 |
+| trim temp=27 | idd_corner_temp_na | 468.94 | 425.43 | 426.92 | 474.73 |
+| trim temp=27 | idd_search_na | 468.94 | 425.43 | 426.92 | 474.73 |
 | trimleak | fine_pct | 0.0030168 | 0.69557 | 0.002401 | 0.88077 |
 | trimleak | i_code0_na | 8.8885 | 12.804 | 11.365 | 10.297 |
 | trimleak | i_unit_na | 0.46818 | 0.63703 | 0.59906 | 0.49031 |
