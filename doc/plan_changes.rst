@@ -32,8 +32,8 @@ New whole-IP bench ``enable`` (transient, at every corner, at the picked code): 
 for 5 ms after the output has settled, the supply current averaged over the last 2 ms of the low
 window, then EN high again and the time for the differential output to settle within 1%. The
 input carries 50 mV of DC, so the 1% band (0.5 mV) is fixed by the signal and not by the
-offset. Three rows of our own: EN-low current at most 10 nA, re-settling at most 20 ms, and the
-supply current at the end within 2% of its value before EN fell.
+offset. Three rows of our own: EN-low current at most 10 nA, re-settling at most 5 ms (20 ms
+before the review), and the supply current at the end within 2% of its value before EN fell.
 
 Trim (replaces the Trim paragraph of Budgets)
 ---------------------------------------------
@@ -69,9 +69,12 @@ switching PMOS units of a mirror (a diode or an output) on or off with their gat
 NMOS. The range is then about 1.215^3 x 22/19 = 2.08, the steps between the four segments are
 about 5%, and codes 1.5 to 13.5 span 1.79 against the 1.70 needed. PB_FIX stays untrimmed.
 
-The fine units, TRIM2 and TRIM3 act in three separate mirror stages, all ahead of the split into
-PB_OTA and PB_IN. Two factors taken from one diode would add rather than multiply, and a factor
-on PB_OTA alone would move G1 against G3. F3 is F2 squared (for example 17/14 and 31/21), so that
+The fine units and the two coarse bits act in two PMOS mirror stages, both ahead of the split
+into PB_OTA and PB_IN. Two factors taken from one diode would add rather than multiply, and a
+factor on PB_OTA alone would move G1 against G3. TRIM2 takes units out of the coarse stage's
+diode and TRIM3 adds units at its output, so the two factors multiply in one mirror. A first
+build with three stages was also tried, and its extra NMOS fold squeezed the steps and moved I_B
+with the supply when hot (doc/design_notes.rst). F3 is F2 squared (for example 17/14 and 31/21), so that
 the step at each segment boundary is 4.9 to 5.0% and not only just under 5.5%. The range is
 centred with the reference resistor, so that the codes picked at ss_bcs and ff_wcs have about the
 same margin to their ends.

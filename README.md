@@ -244,8 +244,8 @@ list, signoff/pending.
 | `make noise-split` | each device's share of the output noise at tt |
 | `make tables` | rebuilds the gm/ID tables into build/gmid (`make gmid` renews tools/gmid) |
 
-`.ci/run` installs what it uses, runs `make check` and prints signoff/pending. On this machine (8
-cores) the whole run took 111 s.
+`.ci/run` installs what it uses, builds the OTA layout, runs `make check` and prints signoff/pending. On this machine (8
+cores) the whole run took 660 s on a clean clone, with an empty HOME.
 
 ## Layout of the repository
 
