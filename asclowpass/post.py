@@ -113,19 +113,17 @@ def enable(folder):
     idd_on = -mean(table["i(vsup)"], off - 2e-3, off)
     say("idd_on_na", 1e9 * idd_on)
     say("idd_off_na", -1e9 * mean(table["i(vsup)"], on - 2e-3, on))
-    say("idd_restart_pct", 100 * abs(-mean(table["i(vsup)"], time[-1] - 2e-3, time[-1] + 1) / idd_on - 1))
+    say("idd_restart_pct", 100 * abs(-mean(table["i(vsup)"], time[-1] - 2e-3, np.inf) / idd_on - 1))
 
     # back to the outputs held before EN fell; a record that ends outside the band counts in full
     after = time >= on
     settle = 0.0
     for values in (vout, common):
-        try:
-            settle = max(settle, measure.settling_time(time[after], values[after], 0.01,
-                                                       final=mean(values, off - 2e-3, off)))
-        except ValueError as error:
-            if "ends outside" not in str(error):
-                raise
+        final = mean(values, off - 2e-3, off)
+        if abs(values[-1] - final) > 0.01 * abs(final):
             settle = time[-1] - on
+            break
+        settle = max(settle, measure.settling_time(time[after], values[after], 0.01, final=final))
     say("resettle_ms", settle * 1e3)
 
 

@@ -12,8 +12,7 @@ vn inn_src mid dc 0 ac -0.5
 .include pick_code.ctl
 run
 meas tran idd_avg avg i(vsup) from=8m to=12m
-meas tran vout_cm avg v(outp) from=8m to=12m
 let idd_ua = -idd_avg*1e6
-print idd_ua vout_cm
+print idd_ua
 .endc
 .end

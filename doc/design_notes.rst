@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and the fix that was kept. Figures
-are from schematic simulations (ngspice 45, SG13G2 models as shipped under PDK_ROOT).
+Failures met while building the IP, each with its cause and the fix that was kept. Figures are
+from single-bench runs (``signoff sim``, ngspice 45, SG13G2 models as shipped under PDK_ROOT) on
+the schematic. Whole-filter benches named from the section "Enable and trim rework" on ran with
+the OTA extracted from its layout and the other blocks on the schematic.
 
 OTA
 ---
@@ -264,9 +266,10 @@ Change of I_B with the supply at ff_wcs
 
 Mismatch spread of the trimmed current
    With the reference's 0.5/10 um PTAT device, 8 mismatch samples of the trim bench at tt
-   spread f_-3dB at code 0 by 6.2% (sigma). The larger pair (1/40 and 16/40 um), NMOS mirror
-   bottoms of 160 um^2 a finger and one fold fewer bring it to about 2.5%, and IREF alone to
-   1.3% (20 samples of the bias bench at tt). The rest comes from the folds' narrow bottoms and
+   (``signoff sim ... trim --samples 8``, OTA extracted) spread f_-3dB at code 0 by 6.2%
+   (sigma). The larger pair (1/40 and 16/40 um), NMOS mirror bottoms of 160 um^2 a finger and
+   one fold fewer bring it to about 2.5% in the same run, and IREF alone to 1.3% (20 samples of
+   the bias bench at tt, schematic). The rest comes from the folds' narrow bottoms and
    the 1/20 um masters against the OTA tails.
 
 Common-mode loop measured as noise at ss

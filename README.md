@@ -44,7 +44,7 @@ from PB_IN with 1.077 times the trimmed current. The four OTAs are one identical
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | input | differential signal around VDD/2, through 10 kOhm source resistors |
-| OUTP, OUTN | output | filtered differential output, about 0.58 to 0.74 V common mode, 2 pF sampling load each |
+| OUTP, OUTN | output | filtered differential output, 0.55 to 0.75 V common mode over the corners (row output_cm_corners), 2 pF sampling load each |
 | VCM | input | internal common-mode reference, 0.40 V from the bench |
 | EN | input | CMOS level, high runs the filter; low stops the reference, clamps the bias masters to VDD and leaves only leakage (table below) |
 | TRIM3..TRIM0 | input | static CMOS levels, bias trim code 0 to 15, I_B = I_ref (19 + code[1:0])/20 (21 + 10 TRIM3)/(17 - 3 TRIM2) (13/11) |
@@ -101,6 +101,7 @@ run:
 | enable_off_current: EN low, whole IP | at most 10 nA | 0.73 nA | 0.20 nA | 7.64 nA | 0.19 nA | 7.53 nA |
 | enable_resettle: EN high again, to 1% | at most 5 ms | 1.26 ms | 1.41 ms | 1.13 ms | 1.43 ms | 1.14 ms |
 | enable_restart_current: supply current after restart | within 2% | 0.017% | 0.004% | 0.028% | 0.004% | 0.025% |
+| output_cm_corners: output common mode, inputs at rest | 0.5 to 0.85 V | 0.665 V | 0.717 V | 0.593 V | 0.748 V | 0.555 V |
 | cm_step: overshoot after a 20 mV VCM step | at most 10% | 1.26% | | | | |
 
 Start-up over other ramps and enable timings (rows startup_ramps and startup_enable_timing, at
@@ -208,14 +209,14 @@ blocks on the schematic, OTA not extracted, tt, 1.2 V, 27 C, code 7):
 
 ## Blocks
 
-| block | file | job | current at tt |
+| block | file | job | current at tt, code 7 (block bench) |
 |---|---|---|---|
 | ptat_ref | ip/ptat_ref.spice | PMOS beta multiplier on rppd (about 2.9 MOhm) with start-up, enable switches and clamp | 107 nA with trim_mirror |
 | trim_mirror | ip/trim_mirror.spice | fine stage (19 + code[1:0] units), coarse stage (TRIM2 in the diode, TRIM3 at the output), masters PB_OTA, PB_IN and PB_FIX with EN clamps | (with ptat_ref) |
 | ota | ip/ota.spice, tools/layout/ota.py | bulk-driven pair (10/30 um in split wells, ABBA), composite loads with level shifters, split output sources | 66.4 nA each |
 | cmfb | ip/cmfb.spice | NMOS differential-difference sense into the CMC diode | about 15 nA each |
 | sf_buffer | ip/sf_buffer.spice | two PMOS followers, each in its own n-well | 39.6 nA |
-| asclowpass | ip/asclowpass.spice | the instances, the integrating cap_cmim and the pair wells' junction capacitance | 0.442 uA in all |
+| asclowpass | ip/asclowpass.spice | the instances, the integrating cap_cmim and the pair wells' junction capacitance | 0.442 uA in all (current bench), 0.39 to 0.54 uA over the corners (enable bench, EN high) |
 
 The port changes three things against the thesis. SG13G2's thin oxide makes the body factor small,
 so the pair gives g_mb/(g_m + g_mb + g_ds) of about 0.15 (tools/gmid/pair.txt) and the caps and
