@@ -246,7 +246,7 @@ list, signoff/pending.
 | `make tables` | rebuilds the gm/ID tables into build/gmid (`make gmid` renews tools/gmid) |
 
 `.ci/run` installs what it uses, builds the OTA layout, runs `make check` and prints signoff/pending. On this machine (8
-cores) the whole run took 660 s on a clean clone, with an empty HOME.
+cores) the whole run took 763 s on a clean clone, with an empty HOME.
 
 ## Layout of the repository
 
