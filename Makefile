@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCK_BENCHES := bias trimleak ota cmfb cmstep buffer
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/ngspice
 
-.PHONY: all tables gmid test layout layout-png signoff check sim review crossings demo noise-split clean
+.PHONY: all requirements tables gmid test layout layout-png signoff check sim review crossings demo noise-split clean sweeps long-records datasheet
 
 all: tables
 
@@ -36,7 +36,12 @@ signoff: tables layout
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff
+# tools and Python packages; a missing kit, ngspice or signoff stops here
+requirements:
+	@PYTHON=$(PYTHON) tools/requirements.sh
+
+check: requirements
+	$(MAKE) test signoff
 
 # one bench at one corner: make sim BENCH=trim CORNER=ss
 sim:
@@ -53,7 +58,7 @@ crossings: layout
 	$(PYTHON) tools/crossings.py build/crossings
 
 # the filter alone at typical, frequency response as a PNG
-demo:
+demo: requirements
 	$(PYTHON) tools/demo.py build/demo
 
 clean:
@@ -62,3 +67,14 @@ clean:
 noise-split:
 	signoff sim $(CONFIG) noise --corner tt
 	$(PYTHON) tools/noise_split.py build/signoff/asclowpass.sim.noise/spec/noise/tt/noise_split.txt
+
+# f_-3dB over code and temperature, responses and start-up at the corners, for the datasheet
+sweeps: layout
+	$(PYTHON) tools/sweeps.py build/sweeps
+
+# mismatch THD histograms, the long output spectrum and the dynamic range, from the model
+long-records: layout
+	$(PYTHON) tools/long_records.py build/long
+
+# every plot and generated table of the datasheet
+datasheet: layout-png sweeps long-records

@@ -3,6 +3,10 @@
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 
+* fixed_code from 0 to 15 holds that code in place of the trim search, and .csparam passes it to .control
+.param fixed_code=-1
+.csparam fixed_code={fixed_code}
+
 * supply ramp, mid-supply for the signal source
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vmid mid 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})

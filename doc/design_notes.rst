@@ -278,3 +278,38 @@ Common-mode loop measured as noise at ss
    at ss_bcs, and 376 degrees at ss. The two elements put admittances about 18 decades apart on
    one node, beyond double precision. A 1 uF injection cap gives the same figures at tt and ff
    (71.4 and 67.8 degrees) and a smooth response at ss (73.0 degrees).
+
+Model
+-----
+
+DC sweep of the OTA wide of its range
+   The model bench first swept the differential input of the G1 and G3 copies from -0.3 to
+   +0.3 V with their outputs shorted. ngspice failed to converge near the ends, and the failed
+   sweep left the later analyses of the same deck with no operating point. From -0.2 to +0.2 V
+   the sweep ran at every corner, and since 2 n_b U_T is about 0.44 V the pair reaches tanh(0.46),
+   enough curvature to fit I_T and n_b apart. With PB_IN drawn at 13 fingers (the planted fault)
+   the same sweep lost convergence at -0.176 V at ss_bcs, so each side is now swept outward from
+   the operating point at zero input, and the two halves are joined.
+
+``.save`` in the model's filter deck
+   With a ``.save`` line for the outputs, the operating point and ``.noise`` of the same deck
+   lost the vectors that they read (the internal common mode and the noise spectrum). The deck
+   has no ``.save`` and keeps every vector.
+
+Offset copies held at the output common mode
+   The first offset deck held the outputs of its 32 OTA copies with two voltage sources at the
+   output common mode read from the block run. Each copy's own CMFB then worked against the
+   sources, so their currents mixed the common-mode loop's error into the differential current.
+   The outputs of each copy are now shorted by one 0 V source, as in the DC sweep, so the CMFB
+   sets the common mode and the source reads only the differential current.
+
+Record one sample short of its periods
+   The model's waveform kept exactly four periods of samples, so the record spanned four periods
+   less one step and the THD routine refused it. It now keeps one sample more.
+
+THD with mismatch below the transistors'
+   With input offsets alone (sigma 5.2 mV from the offset copies), the 1000 model draws at 60 mVpp
+   give a median THD below the ten transistor samples of the thd_mismatch row (0.073 to 0.121%).
+   Mismatch in the OTAs also unbalances gm between the two halves and turns common-mode ripple
+   into a differential signal, which the model leaves out. The histogram is kept as a lower
+   estimate; the transistor samples stand beside it in the datasheet.
