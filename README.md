@@ -82,7 +82,7 @@ environment, or else the user's own) and stop with a message naming what is miss
 | `make datasheet` | every plot and generated table of the datasheet (the two targets above and the layout picture) |
 
 `.ci/run` installs what it uses, builds the OTA layout, runs `make check` and prints signoff/pending. On this machine (8
-cores) the whole run took 763 s on a clean clone, with an empty HOME.
+cores) the whole run took 1002 s on a clean clone, with an empty HOME.
 
 ## Layout of the repository
 
