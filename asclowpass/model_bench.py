@@ -134,7 +134,7 @@ def offset_lines():
     for index in range(OFFSET_COPIES):
         lines += [
             f"xo{index} vdd 0 inpo inno outpo{index} outno{index} pb_ota cmco{index} ota",
-            f"xco{index} vdd 0 outpo{index} outno{index} vcm pb_fix cmco{index} cmfb",
+            f"xco{index} vdd 0 outpo{index} outno{index} vcm pb_ota cmco{index} cmfb",
             f"vso{index} outpo{index} outno{index} dc 0",
         ]
     currents = " ".join(f"i(vso{index})" for index in range(OFFSET_COPIES))

@@ -11,7 +11,7 @@ xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
 vp3 inp3 0 dc {vcm_in} ac 0
 vn3 inn3 0 dc {vcm_in} ac 0
 xg3 vdd 0 inp3 inn3 outp3 outn3 pb_ota cmc3 ota
-xcm3 vdd 0 outp3 outn3 vcm pb_fix cmc3 cmfb
+xcm3 vdd 0 outp3 outn3 vcm pb_ota cmc3 cmfb
 cfp3 outp3 fp3 1
 cfn3 outn3 fn3 1
 vfp3 fp3 0 dc 0 ac 0
@@ -21,7 +21,7 @@ vfn3 fn3 0 dc 0 ac 0
 vp1 inp1 0 dc {vdd/2} ac 0
 vn1 inn1 0 dc {vdd/2} ac 0
 xg1 vdd 0 inp1 inn1 outp1 outn1 pb_in cmc1 ota
-xcm1 vdd 0 outp1 outn1 vcm pb_fix cmc1 cmfb
+xcm1 vdd 0 outp1 outn1 vcm pb_ota cmc1 cmfb
 cfp1 outp1 fp1 1
 cfn1 outn1 fn1 1
 vfp1 fp1 0 dc 0 ac 0
@@ -37,17 +37,17 @@ en3 inn3d cm3 vd 0 -0.5
 ep1 inp1d cm1 vd 0 0.5
 en1 inn1d cm1 vd 0 -0.5
 xg3d vdd 0 inp3d inn3d outp3d outn3d pb_ota cmc3d ota
-xcm3d vdd 0 outp3d outn3d vcm pb_fix cmc3d cmfb
+xcm3d vdd 0 outp3d outn3d vcm pb_ota cmc3d cmfb
 vsh3 outp3d outn3d dc 0
 xg1d vdd 0 inp1d inn1d outp1d outn1d pb_in cmc1d ota
-xcm1d vdd 0 outp1d outn1d vcm pb_fix cmc1d cmfb
+xcm1d vdd 0 outp1d outn1d vcm pb_ota cmc1d cmfb
 vsh1 outp1d outn1d dc 0
 
 * noise: the same two cases, loaded by noiseless 10 MOhm so the output has a transfer to refer from
 vpn3 inp3n 0 dc {vcm_in} ac 0.5
 vnn3 inn3n 0 dc {vcm_in} ac -0.5
 xg3n vdd 0 inp3n inn3n outp3n outn3n pb_ota cmc3n ota
-xcm3n vdd 0 outp3n outn3n vcm pb_fix cmc3n cmfb
+xcm3n vdd 0 outp3n outn3n vcm pb_ota cmc3n cmfb
 rlp3 outp3n lp3 10meg noisy=0
 rln3 outn3n ln3 10meg noisy=0
 clp3 lp3 0 1
@@ -55,7 +55,7 @@ cln3 ln3 0 1
 vpn1 inp1n 0 dc {vdd/2} ac 0.5
 vnn1 inn1n 0 dc {vdd/2} ac -0.5
 xg1n vdd 0 inp1n inn1n outp1n outn1n pb_in cmc1n ota
-xcm1n vdd 0 outp1n outn1n vcm pb_fix cmc1n cmfb
+xcm1n vdd 0 outp1n outn1n vcm pb_ota cmc1n cmfb
 rlp1 outp1n lp1 10meg noisy=0
 rln1 outn1n ln1 10meg noisy=0
 clp1 lp1 0 1

@@ -15,13 +15,13 @@ vp3 inp3 0 dc 0.4 ac 0
 vn3 inn3 0 dc 0.4 ac 0
 vsup3 vdd vdd3 0
 xg3 vdd3 0 inp3 inn3 outp3 outn3 pb_ota cmc3 ota
-xcm3 vdd 0 outp3 outn3 vcm pb_fix cmc3 cmfb
+xcm3 vdd 0 outp3 outn3 vcm pb_ota cmc3 cmfb
 
 * G1 case: inputs at VDD/2
 vp1 inp1 0 dc {vdd/2} ac 0
 vn1 inn1 0 dc {vdd/2} ac 0
 xg1 vdd 0 inp1 inn1 outp1 outn1 pb_in cmc1 ota
-xcm1 vdd 0 outp1 outn1 vcm pb_fix cmc1 cmfb
+xcm1 vdd 0 outp1 outn1 vcm pb_ota cmc1 cmfb
 
 * integrating caps as in the filter, and 1 F fixtures that short the outputs above 1 mHz
 * The fixtures are open at DC, so the CMFB still sets the output common mode.

@@ -14,7 +14,7 @@ xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
 vp inp 0 dc 0.4 ac 0
 vn inn 0 dc 0.4 ac 0
 xdut vdd 0 inp inn outp outn pb_ota cmc ota
-xcm vdd 0 outp outn vcm pb_fix cmc cmfb
+xcm vdd 0 outp outn vcm pb_ota cmc cmfb
 
 * integrating caps as in the filter, and 1 F fixtures that short the outputs above 1 mHz
 xca outp outn cap_cmim w=50.6u l=50.6u

@@ -22,12 +22,12 @@ xcore VDD VSS INP INN OUTP OUTN VCM PB_OTA PB_IN PB_FIX XP XN YP YN XP XN YP YN 
 * first integrator X: G1 from the input, G3 feedback from Y
 xg1 VDD VSS INP INN XP XN PB_IN CMCX ota
 xg3 VDD VSS YN YP XP XN PB_OTA CMCX ota
-xcmx VDD VSS SXP SXN VCM PB_FIX CMCX cmfb
+xcmx VDD VSS SXP SXN VCM PB_OTA CMCX cmfb
 
 * second integrator Y: G2 from X, G4 damping
 xg2 VDD VSS XP XN YP YN PB_OTA CMCY ota
 xg4 VDD VSS YN YP YP YN PB_OTA CMCY ota
-xcmy VDD VSS SYP SYN VCM PB_FIX CMCY cmfb
+xcmy VDD VSS SYP SYN VCM PB_OTA CMCY cmfb
 
 * output buffer
 xbuf VDD VSS YP YN OUTP OUTN PB_FIX sf_buffer
