@@ -127,8 +127,44 @@ def enable(folder):
     say("resettle_ms", settle * 1e3)
 
 
+def read_figures(path):
+    """Lines of 'name = value' as ngspice's print writes them."""
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: not a 'name = number' line") from None
+        if not equals or not math.isfinite(figures[name.strip()]):
+            raise ValueError(f"{path}, line {number}: not a 'name = number' line")
+    return figures
+
+
+def psrr(folder):
+    figures = read_figures(folder / "psrr_ac.txt")
+    for name in ("psrr_1k_db", "gain_1k"):
+        if name not in figures:
+            raise ValueError(f"psrr_ac.txt holds no {name}")
+
+    # eight periods of the 1 kHz ripple at the end of the record, against the same tone on VDD
+    table = measure.read_table(folder / "psrr.dat")
+    time = table["time"]
+    ripple = abs(measure.tone(time, table["v(vdd)"], 1e3, 8))
+    output = abs(measure.tone(time, difference(table, OUT), 1e3, 8))
+    if ripple == 0 or output == 0:
+        raise ValueError("no 1 kHz tone on VDD or at the output")
+    tran_db = 20 * math.log10(figures["gain_1k"] * ripple / output)
+    say("psrr_tran_1k_db", tran_db)
+    say("psrr_tran_error_db", abs(tran_db - figures["psrr_1k_db"]))
+
+
 def main(argv):
-    figures = {"lowpass": lowpass, "trim": trim, "thd": thd, "startup": startup, "enable": enable}
+    figures = {"lowpass": lowpass, "trim": trim, "thd": thd, "startup": startup, "enable": enable, "psrr": psrr}
     if len(argv) != 1 or argv[0] not in figures:
         raise SystemExit(f"usage: python3 -m asclowpass.post {{{','.join(figures)}}}")
     try:

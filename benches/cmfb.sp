@@ -51,7 +51,16 @@ meas ac ugf_x when magx=1 fall=1
 meas ac phase_x find phx when magx=1 fall=1
 let ugf_x_khz = ugf_x/1e3
 let pm_x_deg = 180 + phase_x
-print dc_gain_x_db pm_x_deg ugf_x_khz
+
+* A loop of the wrong sign starts near 180 degrees and would read 360 less its lag, so the
+* low-frequency loop gain must be positive and real before the margin counts.
+let sign_x = 1
+if real(tx[0]) <= 0
+  let sign_x = -1
+  echo "error: the X common-mode loop is positive feedback at 10 Hz"
+  let pm_x_deg = 0
+end
+print sign_x dc_gain_x_db pm_x_deg ugf_x_khz
 set pm_x = $&pm_x_deg
 
 * Y loop
@@ -66,7 +75,13 @@ meas ac ugf_y when magy=1 fall=1
 meas ac phase_y find phy when magy=1 fall=1
 let ugf_y_khz = ugf_y/1e3
 let pm_y_deg = 180 + phase_y
-print dc_gain_y_db pm_y_deg ugf_y_khz
+let sign_y = 1
+if real(ty[0]) <= 0
+  let sign_y = -1
+  echo "error: the Y common-mode loop is positive feedback at 10 Hz"
+  let pm_y_deg = 0
+end
+print sign_y dc_gain_y_db pm_y_deg ugf_y_khz
 
 * the worse loop, carried across the two plots
 let pm_deg = min($pm_x, pm_y_deg)

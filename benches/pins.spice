@@ -7,8 +7,12 @@
 .param fixed_code=-1
 .csparam fixed_code={fixed_code}
 
-* supply ramp, mid-supply for the signal source
-vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* supply ramp, with a ripple source in series for the supply-rejection bench
+.param ripple=0 fripple=1k tripple=5m
+vsup vdd vdd_ripple dc {vdd} pwl(0 0 {tramp} {vdd})
+vripple vdd_ripple 0 dc 0 ac 0 sin(0 {ripple/2} {fripple} {tripple})
+
+* mid-supply for the signal source
 vmid mid 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})
 
 * common-mode reference through its source resistance

@@ -20,7 +20,21 @@ alterparam vdiff = 0
 .include pick_code.ctl
 alterparam vdiff = 50m
 reset
+
+* operating point at the picked code, which the search has shown to be the running state
+op
+let idd_op_na = -i(vsup)*1e9
+set idd_op = "$&idd_op_na"
+print idd_op_na
+
 run
 wrdata startup.dat v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(vdd)
+
+* A reference stuck low still passes the output checks, since G1/G3 does not depend on the
+* bias, so the supply current at the end must match the operating point.
+meas tran idd_end avg i(vsup) from=28m to=30m
+let idd_end_na = -idd_end*1e9
+let idd_final_pct = 100*abs(idd_end_na/$idd_op - 1)
+print idd_end_na idd_final_pct
 .endc
 .end

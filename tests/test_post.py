@@ -73,3 +73,59 @@ def test_startup_dead_filter_counts_whole_record(tmp_path, capsys, vout, common)
     time = np.linspace(0, 30e-3, 3001)
     write_startup(tmp_path, time, vout + 0 * time, common + 0 * time)
     assert startup_figures(tmp_path, capsys)["settle_ms"] == pytest.approx(30, rel=1e-6)
+
+
+def write_psrr(folder, output_amplitude, ripple=5e-3, ac_text=None):
+    time = np.linspace(0, 15e-3, 15001)
+    vdd = 1.2 + ripple * np.sin(2 * np.pi * 1e3 * time)
+    vout = output_amplitude * np.sin(2 * np.pi * 1e3 * time + 0.3)
+    rows = np.column_stack([time, 0.7 + vout / 2, 0.7 - vout / 2, vdd])
+    np.savetxt(folder / "psrr.dat", rows, header="time v(outp) v(outn) v(vdd)", comments="")
+    if ac_text is None:
+        ac_text = "psrr_1k_db = 7.0000000000e+01\ngain_1k = 7.0000000000e-01\n"
+    (folder / "psrr_ac.txt").write_text(ac_text)
+
+
+def psrr_figures(folder, capsys):
+    post.psrr(folder)
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+# psrr post step
+def test_psrr_transient_matches_known_ratio(tmp_path, capsys):
+    write_psrr(tmp_path, 0.7 * 5e-3 * 10 ** (-70 / 20))
+    figures = psrr_figures(tmp_path, capsys)
+    assert figures["psrr_tran_1k_db"] == pytest.approx(70, abs=0.01)
+    assert figures["psrr_tran_error_db"] == pytest.approx(0, abs=0.01)
+
+
+def test_psrr_twice_the_output_is_6_db_worse(tmp_path, capsys):
+    write_psrr(tmp_path, 2 * 0.7 * 5e-3 * 10 ** (-70 / 20))
+    figures = psrr_figures(tmp_path, capsys)
+    assert figures["psrr_tran_1k_db"] == pytest.approx(70 - 20 * np.log10(2), abs=0.01)
+    assert figures["psrr_tran_error_db"] == pytest.approx(20 * np.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("ac_text, message", [
+    ("psrr_1k_db = 7.0e+01\n", "no gain_1k"),
+    ("psrr_1k_db = 7.0e+01\ngain_1k = seven\n", "line 2"),
+    ("psrr_1k_db 70\ngain_1k = 7.0e-01\n", "line 1"),
+])
+def test_psrr_refuses_garbled_ac_figures(tmp_path, ac_text, message):
+    write_psrr(tmp_path, 1e-6, ac_text=ac_text)
+    with pytest.raises(ValueError, match=message):
+        post.psrr(tmp_path)
+
+
+def test_psrr_refuses_missing_files(tmp_path):
+    write_psrr(tmp_path, 1e-6)
+    (tmp_path / "psrr_ac.txt").unlink()
+    with pytest.raises(ValueError, match="no such file"):
+        post.psrr(tmp_path)
+
+
+def test_psrr_refuses_silent_output(tmp_path):
+    write_psrr(tmp_path, 0.0)
+    with pytest.raises(ValueError, match="no 1 kHz tone"):
+        post.psrr(tmp_path)
