@@ -14,6 +14,10 @@ SOURCE = ("v(inp_src)", "v(inn_src)")
 STARTED_GAIN_ERROR = 0.5
 STARTED_RAIL = 0.1
 
+# current sources of the supply and of the input pins in benches/pins.spice
+SUPPLY = "i(vsup)"
+INPUTS = {"en": "i(ven)", "trim0": "i(vt0)", "trim1": "i(vt1)", "trim2": "i(vt2)", "trim3": "i(vt3)"}
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -88,9 +92,13 @@ def startup(folder):
 
 def enable(folder):
     table = measure.read_table(folder / "enable.dat")
+    missing = [name for name in ("time", *OUT, "v(en)", SUPPLY, *INPUTS.values()) if name not in table]
+    if missing:
+        raise ValueError(f"enable.dat has no column {', '.join(missing)}")
     time, vout = table["time"], difference(table, OUT)
     common = 0.5 * (table[OUT[0]] + table[OUT[1]])
-    enabled = table["v(en)"] > 0.5 * np.max(table["v(en)"])
+    level = table["v(en)"] / np.max(table["v(en)"])
+    enabled = level > 0.5
 
     # the low window is found from EN itself, so the deck's timing needs no copy here
     falls = np.nonzero(enabled[:-1] & ~enabled[1:])[0]
@@ -99,6 +107,11 @@ def enable(folder):
     if falls.size != 1 or rises.size != 1:
         raise ValueError("EN must fall once after start-up and rise once again")
     off, on = time[falls[0] + 1], time[rises[0] + 1]
+
+    # Currents are averaged up to the start of each EN edge. A sample taken on the edge carries
+    # the charging current of every gate on EN, a few pA once spread over the window.
+    high_end = time[np.nonzero(level[: falls[0] + 1] >= 0.99)[0][-1]]
+    low_end = time[np.nonzero(level[: rises[0] + 1] <= 0.01)[0][-1]]
 
     def window(start, stop):
         inside = (time >= start) & (time < stop)
@@ -110,10 +123,23 @@ def enable(folder):
         inside = window(start, stop)
         return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
-    idd_on = -mean(table["i(vsup)"], off - 2e-3, off)
+    # Sources report the current into their positive node, so a pin draws minus that. A pin held
+    # low can return current that VDD already delivered, so the total adds input pins by magnitude.
+    def drawn(start, stop):
+        inputs = {name: -mean(table[column], start, stop) for name, column in INPUTS.items()}
+        total = -mean(table[SUPPLY], start, stop) + sum(abs(value) for value in inputs.values())
+        return total, inputs
+
+    idd_on, _ = drawn(high_end - 2e-3, high_end)
+    idd_off, inputs_off = drawn(low_end - 2e-3, low_end)
+    idd_end, _ = drawn(time[-1] - 2e-3, np.inf)
     say("idd_on_na", 1e9 * idd_on)
-    say("idd_off_na", -1e9 * mean(table["i(vsup)"], on - 2e-3, on))
-    say("idd_restart_pct", 100 * abs(-mean(table["i(vsup)"], time[-1] - 2e-3, np.inf) / idd_on - 1))
+    say("vdd_off_na", -1e9 * mean(table[SUPPLY], low_end - 2e-3, low_end))
+    for name, value in inputs_off.items():
+        say(f"{name}_off_na", 1e9 * value)
+    say("pin_current_off_na", 1e9 * max(abs(value) for value in inputs_off.values()))
+    say("idd_off_na", 1e9 * idd_off)
+    say("idd_restart_pct", 100 * abs(idd_end / idd_on - 1))
 
     # back to the outputs held before EN fell; a record that ends outside the band counts in full
     after = time >= on

@@ -1,4 +1,4 @@
-* asclowpass enable: supply current with EN low, and the restart when EN rises again
+* asclowpass enable: current from every pin with EN low, and the restart when EN rises again
 .include ../ip/asclowpass.spice
 .include fixture.spice
 .param tramp=1m ten={tramp} toff=20m ton=25m vdiff=50m
@@ -6,7 +6,7 @@
 vp inp_src mid dc {vdiff/2} ac 0.5
 vn inn_src mid dc {-vdiff/2} ac -0.5
 
-.save v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(en) v(vdd)
+.save v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) i(ven) i(vt0) i(vt1) i(vt2) i(vt3) v(en) v(vdd)
 .tran 10u 50m 0 20u
 
 .control
@@ -18,6 +18,6 @@ alterparam vdiff = 0
 alterparam vdiff = 50m
 reset
 run
-wrdata enable.dat v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(en)
+wrdata enable.dat v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) i(ven) i(vt0) i(vt1) i(vt2) i(vt3) v(en)
 .endc
 .end

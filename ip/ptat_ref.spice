@@ -3,12 +3,12 @@
 * IREF sinks 7.9 nA (tt, 27 C), proportional to T, out of the trim master in trim_mirror
 
 * enable inverter
-* EN drives the low-active PMOS clamps directly, so no NMOS gate sits at VDD while EN is low.
-* The pull-down is a long stack because an lv NMOS at V_GS = 0 leaks about 40 nA a square at
-* ff and 70 C, and this one stands across the supply while EN is low.
-xi1p ENB EN VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xi1n ENB EN ENS VSS sg13_lv_nmos w=0.15u l=80u
-xi1m ENS EN VSS VSS sg13_lv_nmos w=0.15u l=80u
+* Every gate on EN is thick oxide. A thin-oxide gate at VDD tunnels about 0.8 nA/um^2 at tt
+* and six times that at ff and 70 C, and the pin has to supply it. The hv devices have no gate
+* current, leak 0.2 pA off at ff and 70 C at 0.3/2 um, and still pass 0.4 uA at 1.08 V, ss
+* and 0 C.
+xi1p ENB EN VDD VDD sg13_hv_pmos w=0.3u l=2u      $ least hv width, l=2u for 0.2 pA off
+xi1n ENB EN VSS VSS sg13_hv_nmos w=0.3u l=2u      $ as xi1p
 
 * PMOS pair, 16:1 in size at 4:1 in current
 * xm2 keeps its bulk at VDD, so VR = UT ln 4 (36 mV) with no slope factor. Both devices are
@@ -38,13 +38,14 @@ xmoc NOC NC NOB VSS sg13_lv_nmos w=2u ng=2 l=16u
 * With EN low the NMOS legs would stand off under VDD (PG is clamped, IREF hangs on the trim
 * master diode) and leak nA at ff and 70 C. A PMOS in series cuts each leg. xe3 also lets
 * the drain of xm2 rise, because with PG at VDD and the drain at VSS it tunnels 0.6 nA.
-* The switches are small, since their gates at VSS tunnel out of PG and IREF while EN is high.
-xe3 NC ENB D2 VDD sg13_lv_pmos w=0.15u l=1u
-xe4 N4C ENB PG VDD sg13_lv_pmos w=0.15u l=1u
-xeo NOC ENB IREF VDD sg13_lv_pmos w=0.15u l=1u
-* With EN low the gate of the clamp at VSS tunnels from VDD into the EN pin, 0.9 nA at ff,
-* 70 C with w=0.5u l=5u, so the clamp is small.
-xc1 PG EN VDD VDD sg13_lv_pmos w=0.15u l=1u
+* The switches are hv, each in its own n-well on its source. A thin-oxide switch with its gate
+* at VSS tunnels out of PG and IREF with a current that follows VDD, and moved the reference
+* 0.96% from 1.08 to 1.32 V at ff_wcs (0.62% with hv). With the well on VDD instead, an hv
+* switch of this size passes only 0.1 to 0.4 nA at ss and 0 C.
+xe3 NC ENB D2 D2 sg13_hv_pmos w=2u l=0.4u          $ 2 mV at ss, 0 C
+xe4 N4C ENB PG PG sg13_hv_pmos w=2u l=0.4u         $ as xe3
+xeo NOC ENB IREF IREF sg13_hv_pmos w=2u l=0.4u     $ as xe3
+xc1 PG EN VDD VDD sg13_hv_pmos w=0.3u l=2u         $ clamp, 0.2 pA into PG while off
 
 * start-up
 * KICK couples to VDD through xs1 and xs3, so the MIM cap holds it low through a supply
@@ -54,7 +55,7 @@ xs1 NC KICK KS VDD sg13_lv_pmos w=0.3u l=4u         $ injects into the NMOS stac
 xs2 KS ENB VDD VDD sg13_lv_pmos w=0.3u l=4u
 xs3 KICK PG VDD VDD sg13_lv_pmos w=1u l=10u         $ pulls KICK to VDD once the core runs
 xs4 KICK VSS VSS VSS sg13_lv_nmos w=0.15u l=20u     $ leak pull-down, 20 pA at tt, 0.7 nA at ff, 70 C
-xs5 VSS EN KICK VDD sg13_lv_pmos w=0.3u l=2u        $ EN low: KICK down to about |VT|
+xs5 KICK ENB VSS VSS sg13_hv_nmos w=0.3u l=2u       $ EN low: KICK to VSS, 0.2 pA off
 xcs KICK VSS cap_cmim w=10u l=10u                   $ 150 fF
 
 * estimated wire loads

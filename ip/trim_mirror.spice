@@ -3,21 +3,15 @@
 * IREF sources the trim master current, 7.9 nA (tt, 27 C), into ptat_ref.
 * I_B = IREF (19 + code[1:0])/20 (21 + 10 TRIM3)/(17 - 3 TRIM2) (13/11), 10.6 to 21.9 nA at tt.
 
-* enable inverter
-* ENB drives only the gates of the series switches. The pull-down is a long stack to keep its
-* off leak in pA. The switches are narrow and short, since a gate at VSS tunnels out of its
-* diode node with a current that moves with the supply.
-xenp ENB EN VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xenn ENB EN ENS VSS sg13_lv_nmos w=0.15u l=80u
-xenm ENS EN VSS VSS sg13_lv_nmos w=0.15u l=80u
-
-* master clamps
-* While EN is low every PMOS that mirrors a master is off with V_SG = 0. Every PMOS gate
-* that sits at VSS while EN is low tunnels from VDD into its gate pin (EN or TRIMn), which
-* is supply current of the IP, so the clamps, inverters and pull-ups are kept small.
-xclo PB_OTA EN VDD VDD sg13_lv_pmos w=0.15u l=1u
-xcli PB_IN EN VDD VDD sg13_lv_pmos w=0.15u l=1u
-xclf PB_FIX EN VDD VDD sg13_lv_pmos w=0.15u l=1u
+* enable inverter and master clamps
+* Every gate on EN and TRIMn is thick oxide (0.3/2 um, as in ptat_ref), so the pins draw no
+* tunnelling current. ENB drives only the gates of the series switches. While EN is low the
+* clamps hold every master at VDD.
+xenp ENB EN VDD VDD sg13_hv_pmos w=0.3u l=2u      $ least hv width, l=2u for 0.2 pA off
+xenn ENB EN VSS VSS sg13_hv_nmos w=0.3u l=2u      $ as xenp
+xclo PB_OTA EN VDD VDD sg13_hv_pmos w=0.3u l=2u   $ 0.2 pA into the master while off
+xcli PB_IN EN VDD VDD sg13_hv_pmos w=0.3u l=2u    $ as xclo
+xclf PB_FIX EN VDD VDD sg13_hv_pmos w=0.3u l=2u   $ as xclo
 
 * PMOS unit: w=0.75u l=30u, 0.4 nA in the master
 * Every trimmed array sums through a cascode on PB_FIX, which holds the unit drains 0.15 V
@@ -42,35 +36,29 @@ xcs2 SUM2 PB_FIX UD2 VDD sg13_lv_pmos w=8u l=2u
 
 * bit switches
 * TRIMn high ties Gn to its stage's diode, low pulls Gn to VDD. Pass and pull-up devices are
-* equal, so one off leak reaches the diode for each bit whatever the code.
-* The inverters swing down to VLOW, not VSS, because a pass gate at VSS tunnels tens of pA
-* out of the diode, and that current moves with the supply.
-xi0p T0N TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xi0n T0N TRIM0 VLOW VSS sg13_lv_nmos w=0.15u l=4u
-xp0 G0 T0N IREF VDD sg13_lv_pmos w=0.15u l=1u
-xr0 G0 TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=1u
-xi1p T1N TRIM1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xi1n T1N TRIM1 VLOW VSS sg13_lv_nmos w=0.15u l=4u
-xp1 G1 T1N IREF VDD sg13_lv_pmos w=0.15u l=1u
-xr1 G1 TRIM1 VDD VDD sg13_lv_pmos w=0.15u l=1u
-* TRIM2's units sit in the diode and must be on while TRIM2 is low, so its pass gate takes a
-* second inversion (T2P) that also swings to VLOW, and the pull-up takes T2N.
-xi2p T2N TRIM2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xi2n T2N TRIM2 VLOW VSS sg13_lv_nmos w=0.15u l=4u
-xj2p T2P T2N VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xj2n T2P T2N VLOW VSS sg13_lv_nmos w=0.15u l=4u
-xp2 G2 T2P PD2 VDD sg13_lv_pmos w=0.15u l=1u
-xr2 G2 T2N VDD VDD sg13_lv_pmos w=0.15u l=1u
-xi3p T3N TRIM3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xi3n T3N TRIM3 VLOW VSS sg13_lv_nmos w=0.15u l=4u
-xp3 G3 T3N PD2 VDD sg13_lv_pmos w=0.15u l=1u
-xr3 G3 TRIM3 VDD VDD sg13_lv_pmos w=0.15u l=1u
-
-* low rail for the inverters, about VDD - 0.76 V
-xva VLOW_A VLOW_A VDD VDD sg13_lv_pmos w=0.15u l=20u
-xvb VLOW VLOW VLOW_A VDD sg13_lv_pmos w=0.15u l=20u
-xev VLOW_S ENB VLOW VDD sg13_lv_pmos w=0.15u l=1u
-xvn VLOW_S FIX_A VSS VSS sg13_lv_nmos w=0.15u l=120u  $ one finger of xnfa, 1.2 nA
+* equal, so one off leak reaches the diode for each bit whatever the code. They are hv as well,
+* so the pass gates can swing to VSS without tunnelling out of the diode. Each pass device has
+* its n-well on Gn, which is the higher side when it is off and its source when it is on. With
+* the well on VDD the body effect cut its conductance 40 times at ss and 0 C, and the operating
+* point of the bias bench fell into a dead trim at 7 of the 16 codes there.
+xi0p T0N TRIM0 VDD VDD sg13_hv_pmos w=0.3u l=2u   $ inverters as xenp
+xi0n T0N TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=2u
+xp0 G0 T0N IREF G0 sg13_hv_pmos w=0.3u l=2u       $ 0.2 pA off, 0.05% of a unit
+xr0 G0 TRIM0 VDD VDD sg13_hv_pmos w=0.3u l=2u     $ equal to xp0
+xi1p T1N TRIM1 VDD VDD sg13_hv_pmos w=0.3u l=2u
+xi1n T1N TRIM1 VSS VSS sg13_hv_nmos w=0.3u l=2u
+xp1 G1 T1N IREF G1 sg13_hv_pmos w=0.3u l=2u
+xr1 G1 TRIM1 VDD VDD sg13_hv_pmos w=0.3u l=2u
+* TRIM2's units sit in the diode and must be on while TRIM2 is low, so the pass gate takes
+* TRIM2 and the pull-up its inverse.
+xi2p T2N TRIM2 VDD VDD sg13_hv_pmos w=0.3u l=2u
+xi2n T2N TRIM2 VSS VSS sg13_hv_nmos w=0.3u l=2u
+xp2 G2 TRIM2 PD2 G2 sg13_hv_pmos w=0.3u l=2u
+xr2 G2 T2N VDD VDD sg13_hv_pmos w=0.3u l=2u
+xi3p T3N TRIM3 VDD VDD sg13_hv_pmos w=0.3u l=2u
+xi3n T3N TRIM3 VSS VSS sg13_hv_nmos w=0.3u l=2u
+xp3 G3 T3N PD2 G3 sg13_hv_pmos w=0.3u l=2u
+xr3 G3 TRIM3 VDD VDD sg13_hv_pmos w=0.3u l=2u
 
 * NMOS finger: bottom w=0.15u l=120u, middle w=0.5u l=20u, top w=0.15u l=6u, 1.15 nA
 * lv NMOS has gds/ID of 0.3 to 0.45 /V at every length, so each leg is a stack of three.
@@ -80,6 +68,8 @@ xvn VLOW_S FIX_A VSS VSS sg13_lv_nmos w=0.15u l=120u  $ one finger of xnfa, 1.2 
 * cut gate-drain tunnelling into the diode nodes.
 * Every NMOS leg that hangs from a PMOS diode has a PMOS switch in series, off while EN is
 * low, because an off lv NMOS still leaks nA at ff and 70 C and the diode would copy it.
+* The switches are hv with the bulk on the source, as in ptat_ref, so that no gate current
+* leaves the diode nodes while ENB sits at VSS.
 
 * fine sum into the TRIM2 stage, 7 fingers each
 xn1a S1A S1A VSS VSS sg13_lv_nmos w=1.05u ng=7 l=120u
@@ -88,7 +78,7 @@ xn1c SUM1 SUM1 S1B VSS sg13_lv_nmos w=1.05u ng=7 l=6u
 xo1a O1A S1A VSS VSS sg13_lv_nmos w=1.05u ng=7 l=120u
 xo1b O1B S1B O1A VSS sg13_lv_nmos w=3.5u ng=7 l=20u
 xo1c O1C SUM1 O1B VSS sg13_lv_nmos w=1.05u ng=7 l=6u
-xe1 O1C ENB PD2 VDD sg13_lv_pmos w=0.15u l=1u
+xe1 O1C ENB PD2 PD2 sg13_hv_pmos w=8u l=0.4u      $ as xeo
 
 * trimmed sum, 11 fingers, split into PB_OTA (13) and PB_IN (14, 1.077)
 xn3a S3A S3A VSS VSS sg13_lv_nmos w=1.65u ng=11 l=120u
@@ -114,9 +104,9 @@ xnxc FIXO_C FIX_D FIXO_B VSS sg13_lv_nmos w=1.95u ng=13 l=6u
 xmo PB_OTA PB_OTA VDD VDD sg13_lv_pmos w=1u l=20u
 xmi PB_IN PB_IN VDD VDD sg13_lv_pmos w=1u l=20u
 xmf PB_FIX PB_FIX VDD VDD sg13_lv_pmos w=1u l=20u
-xeo OTA_C ENB PB_OTA VDD sg13_lv_pmos w=0.15u l=1u
-xei IN_C ENB PB_IN VDD sg13_lv_pmos w=0.15u l=1u
-xef FIXO_C ENB PB_FIX VDD sg13_lv_pmos w=0.15u l=1u
+xeo OTA_C ENB PB_OTA PB_OTA sg13_hv_pmos w=8u l=0.4u  $ 7 mV at 23.5 nA (ss_bcs, code 15)
+xei IN_C ENB PB_IN PB_IN sg13_hv_pmos w=8u l=0.4u     $ as xeo
+xef FIXO_C ENB PB_FIX PB_FIX sg13_hv_pmos w=8u l=0.4u $ as xeo
 
 * estimated wire loads
 cwud1 UD1 VSS 5f
@@ -125,7 +115,6 @@ cwsum1 SUM1 VSS 3f
 cwsum2 SUM2 VSS 3f
 cwpd2 PD2 VSS 3f
 cwfix FIX_D VSS 2f
-cwlow VLOW VSS 3f
 cwota PB_OTA VSS 5f
 cwin PB_IN VSS 5f
 cwpbf PB_FIX VSS 5f

@@ -4,11 +4,21 @@ import pytest
 from asclowpass import post
 
 
-def write_enable(folder, time, vout, idd, en):
-    header = "time v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(en)"
-    rows = np.column_stack([time, 0.6 + vout / 2, 0.6 - vout / 2, 0.6 + 0.025 + 0 * time,
-                            0.6 - 0.025 + 0 * time, -idd, en])
-    np.savetxt(folder / "enable.dat", rows, header=header, comments="")
+def write_enable(folder, time, vout, idd, en, pins=None, drop=None, edge=None):
+    # pins: current drawn from EN and TRIM0 to TRIM3 while EN is low, zero while it is high;
+    # edge: current drawn from EN at the samples where EN is neither high nor low
+    pins = pins or {}
+    names = ("i(ven)", "i(vt0)", "i(vt1)", "i(vt2)", "i(vt3)")
+    sources = [np.where(en > 0.6, 0.0, -pins.get(name, 0.0)) for name in names]
+    if edge is not None:
+        sources[0] = np.where((en > 0.01) & (en < 1.19), -edge, sources[0])
+    header = ["time", "v(outp)", "v(outn)", "v(inp_src)", "v(inn_src)", "i(vsup)", *names, "v(en)"]
+    columns = [time, 0.6 + vout / 2, 0.6 - vout / 2, 0.6 + 0.025 + 0 * time, 0.6 - 0.025 + 0 * time,
+               -idd, *sources, en]
+    if drop:
+        index = header.index(drop)
+        del header[index], columns[index]
+    np.savetxt(folder / "enable.dat", np.column_stack(columns), header=" ".join(header), comments="")
 
 
 def enable_case(off=20e-3, on=25e-3, tau=1e-3, idd_off=5e-9):
@@ -17,6 +27,13 @@ def enable_case(off=20e-3, on=25e-3, tau=1e-3, idd_off=5e-9):
     idd = np.where(en > 0.6, 400e-9, idd_off)
     vout = np.where(time < on, 0.05, 0.05 * (1 - np.exp(-(time - on) / tau)))
     return time, vout, idd, en
+
+
+def enable_figures(folder, capsys, **options):
+    write_enable(folder, *enable_case(), **options)
+    post.enable(folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 # enable post step
@@ -29,6 +46,50 @@ def test_enable_figures(tmp_path, capsys):
     assert float(figures["idd_restart_pct"]) == pytest.approx(0, abs=1e-6)
     # an exponential reaches 1% of its final value after ln(100) time constants
     assert float(figures["resettle_ms"]) == pytest.approx(np.log(100), rel=0.02)
+
+
+def test_enable_adds_every_pin(tmp_path, capsys):
+    # EN draws 0.3 nA and TRIM1 returns 0.8 nA: the total takes both by magnitude
+    figures = enable_figures(tmp_path, capsys, pins={"i(ven)": 0.3e-9, "i(vt1)": -0.8e-9})
+    assert figures["vdd_off_na"] == pytest.approx(5, rel=1e-3)
+    assert figures["en_off_na"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["trim1_off_na"] == pytest.approx(-0.8, rel=1e-3)
+    assert figures["trim0_off_na"] == pytest.approx(0, abs=1e-6)
+    assert figures["pin_current_off_na"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["idd_off_na"] == pytest.approx(6.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("en, trim3, largest", [(0.2e-9, -0.7e-9, 0.7), (-0.9e-9, 0.4e-9, 0.9)])
+def test_enable_pin_current_takes_the_largest(tmp_path, capsys, en, trim3, largest):
+    figures = enable_figures(tmp_path, capsys, pins={"i(ven)": en, "i(vt3)": trim3})
+    assert figures["pin_current_off_na"] == pytest.approx(largest, rel=1e-3)
+
+
+def test_enable_leaves_out_the_edges(tmp_path, capsys):
+    # one sample on the rising edge, EN at a quarter of VDD, while the gates draw 24 nA
+    time, vout, idd, en = enable_case()
+    en[np.searchsorted(time, 25e-3) - 1] = 0.3
+    write_enable(tmp_path, time, vout, idd, en, edge=24e-9)
+    post.enable(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["en_off_na"]) == pytest.approx(0, abs=1e-6)
+    assert float(figures["idd_off_na"]) == pytest.approx(5, rel=1e-3)
+
+
+def test_enable_refuses_a_missing_pin(tmp_path):
+    write_enable(tmp_path, *enable_case(), drop="i(vt2)")
+    with pytest.raises(ValueError, match=r"no column i\(vt2\)"):
+        post.enable(tmp_path)
+
+
+def test_enable_refuses_a_garbled_entry(tmp_path):
+    write_enable(tmp_path, *enable_case())
+    path = tmp_path / "enable.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace(lines[100].split()[6], "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not a number"):
+        post.enable(tmp_path)
 
 
 def test_enable_refuses_no_low_window(tmp_path):
