@@ -37,13 +37,14 @@ xq6a C2 M2 VSS VSS sg13_lv_nmos w=1u l=80u
 xq6b OUTN M2 C2 VSS sg13_lv_nmos w=16u l=10u
 
 * output sources, a fixed part from PB and a part steered by CMC
-* Only about a third of each output current is steered. The four gates on CMC then stay small
-* (40 fF each), so the CMC pole sits well above the common-mode loop's unity-gain frequency.
-* fixed part 2/45 um, about 12 nA at the master's gm/ID of 18; 90 um^2 for flicker noise and dVT
-xq9 OUTP PB VDD VDD sg13_lv_pmos w=2u l=45u
-xq10 OUTN PB VDD VDD sg13_lv_pmos w=2u l=45u
-* steered part 0.15/40 um, the same unit as the CMFB's CMC diode, about 5 nA at gm/ID 11
-xq11 OUTP CMC VDD VDD sg13_lv_pmos w=0.15u l=40u
-xq12 OUTN CMC VDD VDD sg13_lv_pmos w=0.15u l=40u
+* The steered part carries only about a seventh of each output current, at half the W/L of
+* the CMFB's CMC diode. Its small gm keeps the steered devices' flicker noise low, and the four
+* gates on CMC still leave the CMC pole well above the common-mode loop's unity-gain frequency.
+* fixed part 3.1/54 um, about 15 nA at the master's gm/ID of 18; 167 um^2 for flicker noise and dVT
+xq9 OUTP PB VDD VDD sg13_lv_pmos w=3.1u l=54u
+xq10 OUTN PB VDD VDD sg13_lv_pmos w=3.1u l=54u
+* steered part 0.15/80 um, the CMC diode's width at twice its length, about 2.3 nA at gm/ID 12
+xq11 OUTP CMC VDD VDD sg13_lv_pmos w=0.15u l=80u
+xq12 OUTN CMC VDD VDD sg13_lv_pmos w=0.15u l=80u
 
 .ends ota

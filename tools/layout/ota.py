@@ -339,8 +339,8 @@ def draw():
         upper.stub("S", device.centre, device.top_pad[1])
 
     # PMOS sources in the VDD well, mirrored about the centre
-    vdd = centred([("tap_l", TIE), 0.4, ("q7", 0.5), 1.2, ("q9", 2), 1.2, ("q11", 0.15), 1.2, ("tail_1", 1), 0.9,
-                   ("tap_m", TIE), 0.9, ("tail_2", 1), 1.2, ("q12", 0.15), 1.2, ("q10", 2), 1.2, ("q8", 0.5), 0.4,
+    vdd = centred([("tap_l", TIE), 0.4, ("q7", 0.5), 1.2, ("q9", 3.1), 1.2, ("q11", 0.15), 1.2, ("tail_1", 1), 0.9,
+                   ("tap_m", TIE), 0.9, ("tail_2", 1), 1.2, ("q12", 0.15), 1.2, ("q10", 3.1), 1.2, ("q8", 0.5), 0.4,
                    ("tap_r", TIE)])
     sheet.box(NWELL, vdd["tap_l"] - WELL_MARGIN, vdd_y - WELL_MARGIN, vdd["tap_r"] + TIE + WELL_MARGIN,
               vdd_top + WELL_MARGIN)
@@ -349,10 +349,10 @@ def draw():
         supply.stub("VDD", xc, vdd_top - 0.02)
     sheet.box(PSD, vdd["tap_l"] + TIE + 0.1, vdd_y - 0.18, vdd["tap_m"] - 0.1, vdd_top + 0.18)
     sheet.box(PSD, vdd["tap_m"] + TIE + 0.1, vdd_y - 0.18, vdd["tap_r"] - 0.1, vdd_top + 0.18)
-    for name, w, l, drain, gate in (("q7", 0.5, 100, "M1", "PB"), ("q9", 2, 45, "OUTP", "PB"),
-                                    ("q11", 0.15, 40, "OUTP", "CMC"), ("tail_1", 1, 20, "S", "PB"),
-                                    ("tail_2", 1, 20, "S", "PB"), ("q12", 0.15, 40, "OUTN", "CMC"),
-                                    ("q10", 2, 45, "OUTN", "PB"), ("q8", 0.5, 100, "M2", "PB")):
+    for name, w, l, drain, gate in (("q7", 0.5, 100, "M1", "PB"), ("q9", 3.1, 54, "OUTP", "PB"),
+                                    ("q11", 0.15, 80, "OUTP", "CMC"), ("tail_1", 1, 20, "S", "PB"),
+                                    ("tail_2", 1, 20, "S", "PB"), ("q12", 0.15, 80, "OUTN", "CMC"),
+                                    ("q10", 3.1, 54, "OUTN", "PB"), ("q8", 0.5, 100, "M2", "PB")):
         device = Mos(sheet, vdd[name], vdd_y, w, l, drain, "VDD")
         side = "right" if vdd[name] < vdd["tap_m"] else "left"
         hx, hy = device.head(sheet, side, "bottom", gate)
