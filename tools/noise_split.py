@@ -26,30 +26,34 @@ def shares(path):
             sources[device][source] = max(sources[device].get(source, 0.0), float(value) ** 2)
         else:
             whole[device] = float(value) ** 2
-    power = {device: sum(sources[device].values()) if sources[device] else value for device, value in whole.items()}
-    if not power:
+    rows = []
+    for device, value in whole.items():
+        if sources[device]:
+            rows.append((device, sum(sources[device].values()), sources[device].get("_flicker", 0.0)))
+        else:
+            rows.append((device, value, 0.0))
+    if not rows:
         raise SystemExit(f"{path}: no device contributions found")
-    return total, sorted(power.items(), key=lambda item: -item[1])
+    return total, sorted(rows, key=lambda row: -row[1])
 
 
 def main(argv):
     if len(argv) != 1:
         raise SystemExit("usage: noise_split.py build/signoff/.../noise_split.txt")
     total, rows = shares(argv[0])
-    accounted = sum(value for _, value in rows)
+    accounted = sum(value for _, value, _ in rows)
     print(f"total {total * 1e6:.1f} uVrms from 1 Hz to 1 kHz; the devices below add up to {100 * accounted / total**2:.1f}% of its power")
     blocks = defaultdict(float)
-    for name, value in rows:
+    for name, value, _ in rows:
         blocks[name.rsplit(".", 1)[0]] += value
     print(f"{'block':28s} {'uVrms':>7s} {'share %':>8s}")
     for name, value in sorted(blocks.items(), key=lambda item: -item[1]):
         print(f"{name:28s} {value ** 0.5 * 1e6:7.1f} {100 * value / total**2:8.1f}")
-    print(f"\n{'device':28s} {'uVrms':>7s} {'share %':>8s}")
-    for name, value in rows:
+    print(f"\n{'device':28s} {'uVrms':>7s} {'share %':>8s} {'flicker %':>9s}")
+    for name, value, flicker in rows:
         share = 100 * value / total**2
         if share >= 0.5:
-            print(f"{name:28s} {value ** 0.5 * 1e6:7.1f} {share:8.1f}")
-
+            print(f"{name:28s} {value ** 0.5 * 1e6:7.1f} {share:8.1f} {100 * flicker / total**2:9.1f}")
 
 if __name__ == "__main__":
     main(sys.argv[1:])
