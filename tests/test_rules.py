@@ -231,3 +231,126 @@ def test_netlist_holds_cell(tmp_path):
     result = run(gds, "--netlist", netlist)
     assert result.returncode != 0
     assert "no subcircuit ota" in result.stderr
+
+
+# matched devices
+
+LAYERS.update({"GatPoly": (5, 0), "Cont": (6, 0), "Metal1.text": (8, 25)})
+
+SCHEMATIC = """* test cell
+.subckt ota VDD VSS
+xq1 DA GA VSS VSS sg13_lv_nmos w=1u l=2u ng=2
+xq2 DB GB VSS VSS sg13_lv_nmos w=1u l=2u ng=2
+xq3 DC GC VSS VSS sg13_lv_nmos w=0.5u l=2u
+xq4 DD GD VSS VSS sg13_lv_nmos w=0.5u l=2u
+.ends ota
+"""
+
+
+def finger(x, drain, gate, cell_shapes, labels):
+    """A 0.5/2 um NMOS finger at x with its drain on top, source below and gate contact at the left."""
+    cell_shapes["Activ"].append((x, 0, x + 0.5, 3))
+    cell_shapes["GatPoly"].append((x - 0.2, 0.5, x + 0.7, 2.5))
+    cell_shapes["GatPoly"].append((x - 0.8, 1.2, x - 0.2, 1.8))
+    for y, net in ((0.25, "VSS"), (2.75, drain)):
+        cell_shapes["Cont"].append((x + 0.17, y - 0.08, x + 0.33, y + 0.08))
+        cell_shapes["Metal1"].append((x + 0.12, y - 0.13, x + 0.38, y + 0.13))
+        labels.append((net, x + 0.25, y))
+    cell_shapes["Cont"].append((x - 0.58, 1.42, x - 0.42, 1.58))
+    cell_shapes["Metal1"].append((x - 0.63, 1.37, x - 0.37, 1.63))
+    labels.append((gate, x - 0.5, 1.5))
+
+
+def draw_devices(path, order):
+    """A row of fingers (device name per place, 2 um pitch) beside a substrate tie."""
+    nets = {"q1": ("DA", "GA"), "q2": ("DB", "GB"), "q3": ("DC", "GC"), "q4": ("DD", "GD"),
+            "dummy": ("VSS", "VSS")}
+    shapes = {"Activ": [(-5, 0, -4.6, 3)], "pSD": [(-5.1, -0.1, -4.5, 3.1)], "GatPoly": [], "Cont": [],
+              "Metal1": []}
+    labels = []
+    for index, name in enumerate(order):
+        finger(2.0 * index, *nets[name], shapes, labels)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ota")
+    for name, boxes in shapes.items():
+        index = layout.layer(*LAYERS[name])
+        for box in boxes:
+            top.shapes(index).insert(db.DBox(*box))
+    text = layout.layer(*LAYERS["Metal1.text"])
+    for net, x, y in labels:
+        top.shapes(text).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+    layout.write(str(path))
+    return path
+
+
+def run_matched(tmp_path, order, *groups, schematic=SCHEMATIC):
+    gds = draw_devices(tmp_path / "matched.gds", order)
+    sheet = tmp_path / "ota.spice"
+    sheet.write_text(schematic)
+    options = ["--schematic", sheet]
+    for group in groups:
+        options += ["--match", group]
+    return run(gds, *options)
+
+
+def test_common_centroid(tmp_path):
+    # q1 q2 q2 q1 with a shorted dummy at each end, which is left out
+    result = run_matched(tmp_path, ["dummy", "q1", "q2", "q2", "q1", "dummy", "q3", "q4"], "q1,q2")
+    assert figures(result)["centroid_distance_um"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_side_by_side(tmp_path):
+    # q1 q1 q2 q2: centroids at 1 and 5 um
+    result = run_matched(tmp_path, ["q1", "q1", "q2", "q2", "q3", "q4"], "q1,q2")
+    assert figures(result)["centroid_distance_um"] == pytest.approx(4.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("groups", [("q1,q2", "q3,q4"), ("q3,q4", "q1,q2")], ids=["abba first", "ab first"])
+def test_worst_group(tmp_path, groups):
+    # q1/q2 ABBA (0 um), q3 and q4 one pitch apart (2 um), in both orders
+    result = run_matched(tmp_path, ["q1", "q2", "q2", "q1", "q3", "q4"], *groups)
+    assert figures(result)["centroid_distance_um"] == pytest.approx(2.0, abs=1e-3)
+    assert "matched group q3,q4: centroids up to 2.000 um apart" in result.stdout
+
+
+def test_composite_member(tmp_path):
+    # q3 and q4 as one member, whose centroid lies between them, against q1 q2 around it
+    result = run_matched(tmp_path, ["q1", "q3", "q4", "q1", "q2", "q2"], "q1,q3+q4")
+    assert figures(result)["centroid_distance_um"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "order, groups, schematic, message",
+    [
+        (["q1", "q2", "q2", "q1", "q3", "q4"], ("q1,q5",), SCHEMATIC, "q5, which is not in the schematic"),
+        (["q1", "q2", "q2", "q1", "q3"], ("q3,q4",), SCHEMATIC, "q4, which the layout does not hold"),
+        (["q1", "q2", "q2", "q1", "q3", "q4"], ("q1",), SCHEMATIC, "at least two"),
+        (["q1", "q2", "q2", "q1", "q3", "q4"], ("q1,q2",), SCHEMATIC.replace("xq4 DD", "xq4 DX"),
+         "matches no schematic device"),
+        (["q1", "q2", "q2", "q1", "q3", "q4"], ("q1,q2",), "* empty\n", "no MOS devices"),
+        (["q1", "q2", "q2", "q1", "q3", "q4"], ("q1,q2",), SCHEMATIC.replace("xq3 DC GC VSS VSS", "xq3 DC GC"),
+         "can't read the device line"),
+    ],
+    ids=["unknown name", "device not drawn", "single member", "unmatched device", "empty schematic",
+         "garbled line"],
+)
+def test_matching_refused(tmp_path, order, groups, schematic, message):
+    result = run_matched(tmp_path, order, *groups, schematic=schematic)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_groups_need_schematic(tmp_path):
+    result = run(draw_devices(tmp_path / "matched.gds", ["q1", "q2"]), "--match", "q1,q2")
+    assert result.returncode != 0
+    assert "--schematic" in result.stderr
+
+
+def test_missing_schematic(tmp_path):
+    gds = draw_devices(tmp_path / "matched.gds", ["q1", "q2", "q2", "q1"])
+    result = run(gds, "--schematic", tmp_path / "absent.spice", "--match", "q1,q2")
+    assert result.returncode != 0
+    assert "can't read the schematic" in result.stderr
+    assert " = " not in result.stdout

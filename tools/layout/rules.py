@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Substrate tie distance (LU.b) and wide-line spacing of an SG13G2 layout."""
+"""Substrate tie distance (LU.b), wide-line spacing and matched-device centroids of an SG13G2 layout."""
 
 import argparse
 import math
@@ -28,6 +28,7 @@ FRONT_LAYERS = ["Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing",
                 "PWell.block", "DigiSub.drawing"]
 METAL_LAYERS = ["Metal1.drawing", "Metal2.drawing", "Metal3.drawing", "Metal4.drawing",
                 "Metal5.drawing", "TopMetal2.drawing", "IND.drawing"]
+NET_LAYERS = ["GatPoly.drawing", "Cont.drawing", "Via1.drawing", "Metal1.text", "Metal2.text"]
 
 
 class RuleError(Exception):
@@ -60,7 +61,7 @@ def read_layer_map(path):
             except ValueError:
                 continue
 
-    missing = [name for name in FRONT_LAYERS + METAL_LAYERS if name not in sources]
+    missing = [name for name in FRONT_LAYERS + METAL_LAYERS + NET_LAYERS if name not in sources]
     if missing:
         raise RuleError(f"layer map {path} lacks {', '.join(missing)}")
     return sources
@@ -253,6 +254,157 @@ def wide_spacing(layout, shapes):
     return markers, checked
 
 
+# matched devices
+
+def read_schematic(path, cell_name):
+    """Devices of the cell's subcircuit: name -> (kind, gate net, {drain, source} nets)."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise RuleError(f"can't read the schematic {path}: {error}")
+
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    devices, inside = {}, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell_name.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm":
+            # nets, then the model or subcircuit, then parameters
+            positional = [word.lower() for word in words[1:] if "=" not in word]
+            model = positional[-1] if positional else ""
+            if "pmos" in model:
+                kind = "PMOS"
+            elif "nmos" in model:
+                kind = "NMOS"
+            else:
+                continue
+            if len(positional) != 5:
+                raise RuleError(f"{path}: can't read the device line '{line}'")
+            name = words[0][1:].lower() if keyword[0] == "x" else words[0].lower()
+            drain, gate, source = positional[:3]
+            devices[name] = (kind, gate, frozenset((drain, source)))
+    if not devices:
+        raise RuleError(f"the schematic {path} has no MOS devices in a subcircuit {cell_name}")
+    return devices
+
+
+def layout_devices(layout, cell, sources):
+    """Every transistor of the layout as (kind, gate net, {drain, source} nets, x, y, W*L), in um."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def drawn(name):
+        return l2n.make_layer(layout.layer(*sources[name]), name)
+
+    def text(name):
+        return l2n.make_text_layer(layout.layer(*sources[name]), name)
+
+    activ, poly, nwell, psd = (drawn(name) for name in
+                               ("Activ.drawing", "GatPoly.drawing", "NWell.drawing", "pSD.drawing"))
+    cont, metal1, via1, metal2 = (drawn(name) for name in
+                                  ("Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing"))
+    labels1, labels2 = text("Metal1.text"), text("Metal2.text")
+
+    pactiv = activ & psd
+    nactiv = activ - psd
+    pgate = pactiv & poly & nwell
+    ngate = (nactiv & poly) - nwell
+    psource = pactiv - poly
+    nsource = nactiv - poly
+    substrate = pactiv - nwell
+    for region, name in ((pgate, "pgate"), (ngate, "ngate"), (psource, "psource"), (nsource, "nsource"),
+                         (substrate, "substrate")):
+        l2n.register(region, name)
+
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
+                        {"SD": psource, "G": pgate, "P": poly, "W": nwell})
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"),
+                        {"SD": nsource, "G": ngate, "P": poly, "W": substrate})
+
+    for region in (psource, nsource, substrate, poly, cont, metal1, via1, metal2, nwell):
+        l2n.connect(region)
+    for region in (psource, nsource, substrate, poly):
+        l2n.connect(region, cont)
+    l2n.connect(cont, metal1)
+    l2n.connect(metal1, via1)
+    l2n.connect(via1, metal2)
+    l2n.connect(metal1, labels1)
+    l2n.connect(metal2, labels2)
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    found = []
+    for device in circuit.each_device() if circuit else []:
+        nets = []
+        for terminal in ("D", "G", "S"):
+            net = device.net_for_terminal(terminal)
+            nets.append(net.expanded_name().lower() if net else "")
+        drain, gate, source = nets
+        w, l = device.parameter("W"), device.parameter("L")
+        place = device.trans.disp
+        found.append((device.device_class().name, gate, frozenset((drain, source)), place.x, place.y, w * l))
+    return found
+
+
+def parse_groups(texts):
+    """Groups from 'a,b' options; a member joins the devices of a composite with '+' (q7a+q7b)."""
+    groups = []
+    for text in texts:
+        members = [tuple(name.strip().lower() for name in member.split("+")) for member in text.split(",")]
+        if len(members) < 2 or any(not name for member in members for name in member):
+            raise RuleError(f"matched group '{text}' needs at least two named members")
+        groups.append((text, members))
+    return groups
+
+
+def centroid_distances(schematic, devices, groups):
+    """Per group, the largest distance between two members' area-weighted gate centroids (um)."""
+    by_signature = {}
+    for name, signature in schematic.items():
+        by_signature.setdefault(signature, []).append(name)
+
+    gates = {name: [] for name in schematic}
+    for kind, gate, channel, x, y, area in devices:
+        # a dummy has every terminal on one net, and LVS drops it
+        if channel | {gate} == {gate}:
+            continue
+        names = by_signature.get((kind, gate, channel), [])
+        if len(names) != 1:
+            nets = "/".join(sorted(channel))
+            problem = "matches no schematic device" if not names else f"matches {', '.join(sorted(names))}"
+            raise RuleError(f"{kind} at ({x:.3f}, {y:.3f}) um with gate {gate} and channel {nets} {problem}")
+        gates[names[0]].append((x, y, area))
+
+    results = []
+    for text, members in groups:
+        centres = []
+        for member in members:
+            pieces = []
+            for name in member:
+                if name not in schematic:
+                    raise RuleError(f"matched group '{text}' names {name}, which is not in the schematic")
+                if not gates[name]:
+                    raise RuleError(f"matched group '{text}' names {name}, which the layout does not hold")
+                pieces += gates[name]
+            total = sum(area for _, _, area in pieces)
+            centres.append((sum(x * area for x, _, area in pieces) / total,
+                            sum(y * area for _, y, area in pieces) / total))
+        worst = max(math.hypot(first[0] - second[0], first[1] - second[1])
+                    for index, first in enumerate(centres) for second in centres[index + 1:])
+        results.append((text, worst))
+    return results
+
+
 # netlist
 
 def check_netlist(path, cell_name):
@@ -272,7 +424,10 @@ def check_netlist(path, cell_name):
 
 # command line
 
-def measure(gds, cell_name, layer_map, netlist=None):
+def measure(gds, cell_name, layer_map, netlist=None, schematic=None, groups=()):
+    groups = parse_groups(groups)
+    if groups and schematic is None:
+        raise RuleError("matched groups need --schematic, which names the devices")
     sources = read_layer_map(layer_map)
     layout, cell = open_cell(gds, cell_name)
     if netlist is not None:
@@ -296,8 +451,14 @@ def measure(gds, cell_name, layer_map, netlist=None):
         raise RuleError(f"cell {cell.name} has no Metal1 to Metal5 or TopMetal2, so the "
                         "wide-line spacing can't be checked")
 
+    matching = []
+    if groups:
+        devices = read_schematic(schematic, cell.name)
+        matching = centroid_distances(devices, layout_devices(layout, cell, sources), groups)
+
     areas = [area.bbox().to_dtype(layout.dbu) for area in violating.each()]
     return {
+        "matching": matching,
         "cell": cell.name,
         "nplus_areas": nplus.count(),
         "ties": ties.count(),
@@ -312,6 +473,8 @@ def report(result):
     print(f"tie_distance_um = {result['tie_distance_um']:.3f}")
     print(f"tie_violations = {len(result['tie_violations'])}")
     print(f"wide_spacing_violations = {len(result['markers'])}")
+    if result["matching"]:
+        print(f"centroid_distance_um = {max(distance for _, distance in result['matching']):.3f}")
 
     for box in result["tie_violations"]:
         print(f"LU.b violation: N+ area from ({box.left:.3f}, {box.bottom:.3f}) to "
@@ -327,6 +490,8 @@ def report(result):
           f"{result['tie_distance_um']:.3f} um (LU.b allows {TIE_LIMIT_UM:g} um)")
     print(f"wide-line spacing checked on {', '.join(result['metal_layers'])}: "
           f"{len(result['markers'])} violations")
+    for text, distance in result["matching"]:
+        print(f"matched group {text}: centroids up to {distance:.3f} um apart")
 
 
 def main(argv=None):
@@ -338,11 +503,16 @@ def main(argv=None):
                         help="KLayout layer properties (default: the kit's sg13g2.lyp)")
     parser.add_argument("--netlist", type=Path,
                         help="netlist that must hold the cell as a subcircuit")
+    parser.add_argument("--schematic", type=Path,
+                        help="schematic that names the devices of the matched groups")
+    parser.add_argument("--match", action="append", default=[], metavar="A,B",
+                        help="a group of matched devices whose gate centroids must coincide "
+                             "(repeatable; join a composite's devices with +)")
     args = parser.parse_args(argv)
 
     try:
         layer_map = args.layers or default_layer_map()
-        result = measure(args.gds, args.cell, layer_map, args.netlist)
+        result = measure(args.gds, args.cell, layer_map, args.netlist, args.schematic, args.match)
     except RuleError as error:
         print(f"rules.py: error: {error}", file=sys.stderr)
         return 1
