@@ -45,10 +45,10 @@ xq6b OUTN M2 C2 VSS sg13_lv_nmos w=16u l=10u ng=2
 * The steered part carries only about a seventh of each output current, at half the W/L of
 * the CMFB's CMC diode. Its small gm keeps the steered devices' flicker noise low, and the four
 * gates on CMC still leave the CMC pole well above the common-mode loop's unity-gain frequency.
-* fixed part 2.8/54 um as two fingers, about 15 nA at the master's gm/ID of 18; 151 um^2 for flicker noise and dVT
+* fixed part 2.8/54 um as two fingers, about 15 nA (tt) at the master's gm/ID of 18; 151 um^2 for flicker noise and dVT
 xq9 OUTP PB VDD VDD sg13_lv_pmos w=2.8u l=54u ng=2
 xq10 OUTN PB VDD VDD sg13_lv_pmos w=2.8u l=54u ng=2
-* steered part, two CMC diode units (0.15/40 um) in series, about 2.3 nA at gm/ID 12
+* steered part, two CMC diode units (0.15/40 um) in series, about 2.3 nA at gm/ID 12 (tt)
 xq11a ST1 CMC VDD VDD sg13_lv_pmos w=0.15u l=40u
 xq11b OUTP CMC ST1 VDD sg13_lv_pmos w=0.15u l=40u
 xq12a ST2 CMC VDD VDD sg13_lv_pmos w=0.15u l=40u
