@@ -20,7 +20,7 @@ xsa2 CMC VCM TA VSS sg13_lv_nmos w=2u l=2u
 xsb1 VDD OUTN TB VSS sg13_lv_nmos w=2u l=2u
 xsb2 CMC VCM TB VSS sg13_lv_nmos w=2u l=2u
 
-* CMC diode, the OTAs' steered sources at half its W/L, so that each carries half the VCM-side current (2.8 nA)
+* CMC diode, the OTAs' steered sources at half its W/L, so that each carries half the VCM-side current (about 2.3 nA at tt)
 xd CMC CMC VDD VDD sg13_lv_pmos w=0.15u l=40u
 
 * estimated wire loads
