@@ -65,7 +65,7 @@ clean:
 	rm -rf build spec
 
 noise-split:
-	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) noise --corner tt --schematic
 	$(PYTHON) tools/noise_split.py build/signoff/asclowpass.sim.noise/spec/noise/tt/noise_split.txt
 
 # f_-3dB over code and temperature, responses and start-up at the corners, for the datasheet

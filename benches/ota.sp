@@ -25,14 +25,14 @@ xcm1 vdd 0 outp1 outn1 vcm pb_ota cmc1 cmfb
 
 * integrating caps as in the filter, and 1 F fixtures that short the outputs above 1 mHz
 * The fixtures are open at DC, so the CMFB still sets the output common mode.
-xc3a outp3 outn3 cap_cmim w=50.6u l=50.6u
-xc3b outn3 outp3 cap_cmim w=50.6u l=50.6u
-xc3p outp3 0 cap_cmim w=26u l=26u
-xc3n outn3 0 cap_cmim w=26u l=26u
-xc1a outp1 outn1 cap_cmim w=50.6u l=50.6u
-xc1b outn1 outp1 cap_cmim w=50.6u l=50.6u
-xc1p outp1 0 cap_cmim w=26u l=26u
-xc1n outn1 0 cap_cmim w=26u l=26u
+xc3a outp3 outn3 cap_cmim w=50.3u l=50.3u
+xc3b outn3 outp3 cap_cmim w=50.3u l=50.3u
+xc3p outp3 0 cap_cmim w=25.85u l=25.85u
+xc3n outn3 0 cap_cmim w=25.85u l=25.85u
+xc1a outp1 outn1 cap_cmim w=50.3u l=50.3u
+xc1b outn1 outp1 cap_cmim w=50.3u l=50.3u
+xc1p outp1 0 cap_cmim w=25.85u l=25.85u
+xc1n outn1 0 cap_cmim w=25.85u l=25.85u
 cfp3 outp3 fp3 1
 cfn3 outn3 fn3 1
 cfp1 outp1 fp1 1

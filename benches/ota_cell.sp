@@ -17,10 +17,10 @@ xdut vdd 0 inp inn outp outn pb_ota cmc ota
 xcm vdd 0 outp outn vcm pb_ota cmc cmfb
 
 * integrating caps as in the filter, and 1 F fixtures that short the outputs above 1 mHz
-xca outp outn cap_cmim w=50.6u l=50.6u
-xcb outn outp cap_cmim w=50.6u l=50.6u
-xcp outp 0 cap_cmim w=26u l=26u
-xcn outn 0 cap_cmim w=26u l=26u
+xca outp outn cap_cmim w=50.3u l=50.3u
+xcb outn outp cap_cmim w=50.3u l=50.3u
+xcp outp 0 cap_cmim w=25.85u l=25.85u
+xcn outn 0 cap_cmim w=25.85u l=25.85u
 cfp outp fp 1
 cfn outn fn 1
 vfp fp 0 dc 0 ac 0

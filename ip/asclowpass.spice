@@ -34,17 +34,19 @@ xbuf VDD VSS YP YN OUTP OUTN PB_FIX sf_buffer
 
 * C1 at X: floating halves with swapped plates, grounded parts for the CM loop
 * Sized for 1.00 kHz with G = 36.4 nS: the floating halves are 4.6% above the formula value
-* because G lags 2.4 degrees at 1 kHz, which raises Q and f_-3dB.
-xc1a XP XN cap_cmim w=50.6u l=50.6u
-xc1b XN XP cap_cmim w=50.6u l=50.6u
-xc1p XP VSS cap_cmim w=26u l=26u
-xc1n XN VSS cap_cmim w=26u l=26u
+* because G lags 2.4 degrees at 1 kHz, which raises Q and f_-3dB. Every side was then cut by
+* 0.6% when the quieter output sources lowered G by about 1%, so that ff_wcs picks code 14
+* and ss_bcs code 1 again.
+xc1a XP XN cap_cmim w=50.3u l=50.3u
+xc1b XN XP cap_cmim w=50.3u l=50.3u
+xc1p XP VSS cap_cmim w=25.85u l=25.85u
+xc1n XN VSS cap_cmim w=25.85u l=25.85u
 
 * C2 at Y
-xc2a YP YN cap_cmim w=33.3u l=33.3u
-xc2b YN YP cap_cmim w=33.3u l=33.3u
-xc2p YP VSS cap_cmim w=18u l=18u
-xc2n YN VSS cap_cmim w=18u l=18u
+xc2a YP YN cap_cmim w=33.1u l=33.1u
+xc2b YN YP cap_cmim w=33.1u l=33.1u
+xc2p YP VSS cap_cmim w=17.9u l=17.9u
+xc2n YN VSS cap_cmim w=17.9u l=17.9u
 
 * estimated wire loads (routing and MIM bottom plates)
 cwxp XP VSS 30f
