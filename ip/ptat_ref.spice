@@ -56,6 +56,10 @@ xs2 KS ENB VDD VDD sg13_lv_pmos w=0.3u l=4u
 xs3 KICK PG VDD VDD sg13_lv_pmos w=1u l=10u         $ pulls KICK to VDD once the core runs
 xs4 KICK VSS VSS VSS sg13_lv_nmos w=0.15u l=20u     $ leak pull-down, 20 pA at tt, 0.7 nA at ff, 70 C
 xs5 KICK ENB VSS VSS sg13_hv_nmos w=0.3u l=2u       $ EN low: KICK to VSS, 0.2 pA off
+* xs6 is always off. Its leak pulls KICK below VDD while the core is off, so an operating point
+* of the whole IP finds the reference running. Without it, the model bench's offset sweep at ss
+* started from a dead reference.
+xs6 VSS VDD KICK VDD sg13_lv_pmos w=0.3u l=2u        $ W/L of 0.15 against 0.1 in xs3
 xcs KICK VSS cap_cmim w=10u l=10u                   $ 150 fF
 
 * estimated wire loads
