@@ -313,3 +313,65 @@ THD with mismatch below the transistors'
    Mismatch in the OTAs also unbalances gm between the two halves and turns common-mode ripple
    into a differential signal, which the model leaves out. The histogram is kept as a lower
    estimate; the transistor samples stand beside it in the datasheet.
+
+Bias tracking, quieter sources and matching
+-------------------------------------------
+
+Figures in this section are from single-bench runs with the OTA extracted unless they say
+schematic.
+
+X and Y below VCM at the high codes
+   The CMFB tails ran on PB_FIX, which the trim leaves alone, while the OTAs' fixed output
+   sources scale with the code. At ff_wcs (code 14) X and Y sat at 376 and 380 mV (cmfb bench),
+   and the pair's V_SD inside the filter fell toward its 118 mV row. The CMFB tails now take
+   their bias from PB_OTA, which puts X and Y at 391 to 400 mV at every corner.
+
+Larger fixed sources to cut flicker noise
+   Fixed output sources of 4/90 um tunnelled about 0.5 pA/um^2 from their gates at ff and 70 C.
+   That loaded the PB master and cut the tail current by 5%, the steered share grew, and the
+   noise rose to 210.6 uVrms at ff. The PB gate area stays small, and the steered share is cut
+   instead: 0.15/80 um steered sources at half the W/L of the CMC diode carry about a seventh of
+   each output current.
+
+Lower-gm/ID loads
+   Load composites of 1/110 um with 1/30 um level shifters put the pair's V_SD at 118.3 mV at ff
+   against the 118 mV row, and gained no noise, because the load's gm/ID hardly moves at that
+   length. The loads stay at 1/80 um.
+
+Fixed source split into two narrow fingers
+   Two 1.55 um fingers raised the fixed source's current through the narrow-width effect, and X
+   and Y went to 430 mV at ff. Two 1.4 um fingers (2.8/54 um) bring them back to 390 to 398 mV.
+
+f_-3dB down by 1% with the quieter sources
+   The new sources lowered G by about 1% at every corner, and the redraw moved ff_wcs down by a
+   further 0.5%. The trim then picked code 15, its last, at ff_wcs. Every side of the
+   integrating caps is 0.6% shorter (C about 1.2% less), which restores codes 1 (ss_bcs) and 14
+   (ff_wcs) and puts code 0 at ss_bcs at 965 Hz.
+
+Dummy gates floating
+   The dummy PMOS in the pair's dummy wells had their gate contacts on the side away from the
+   tie strap, so the gates floated and LVS refused the cell. The dummy primitive now joins its
+   gate contact to the strap on either side.
+
+Substrate ring corners
+   The side and corner contacts of the ring merged into a contact bar (CntB.a1 and M1.c1). The
+   contacts of the horizontal sides now keep clear of the corners.
+
+Wiring imbalance after the first redraw
+   A VSS track beside OUTN alone, and gate contacts shared between some fingers but not others,
+   put 3.7 fF more on OUTN and 4.7 fF more on M1. A VSS Metal2 guard one pitch below OUTP and a
+   gate contact on the same side of every finger balance them within 2%.
+
+LU.b with the output devices in the middle
+   With the 8 um output devices at the centre of their row, N+ lay 18.3 um from the nearest tie.
+   A centre tie brings it to 10.8 um.
+
+Rule script and the NMOS bulk
+   KLayout refused to extract the netlist for the centroid check while the NMOS bulk terminal
+   was missing from its connectivity, and a garbled schematic line was first skipped. The bulk is
+   now connected, and a line that cannot be read is an error with its own test.
+
+Transient step of the PSRR check
+   With a 10 us step the transient PSRR at 1 kHz differed from the AC figure by up to 4 dB on
+   four mismatch samples at tt (about 1 uV at the output), and by up to 5.8 dB with 2 mVpp of
+   ripple, so the error was numerical. A 2 us step brings it to 1 dB or less.

@@ -8,14 +8,31 @@ Cotrim's thesis, "An ultra-low-voltage, ultra-low-power CMOS transconductance am
 low-frequency Gm-C applications" (title translated from Portuguese, Federal University of Itajuba,
 2011), ported from a 0.35 um n-well process.
 
-Every block is a hand-written transistor-level schematic, and the OTA is also drawn
+## Block diagram
+
+```
+             TRIM[3:0]         EN          (decoded on thick-oxide devices)
+                |               |
+          +-----v-------+   +---v------+
+          | trim_mirror |<--| ptat_ref |   IREF: PTAT current
+          +--+------+---+   +----------+
+       PB_IN |      | PB_OTA (OTAs and both CMFB tails)   PB_FIX (buffer)
+  INP/INN +--v--+  X  +-----+  Y  +-----------+
+  -10k--->| G1  |--+--| G2  |--+--| sf_buffer |--> OUTP/OUTN (2 pF sampling load)
+          +-----+  |  +-----+  |  +-----------+
+             C1 ===+     C2 ===+     (cap_cmim, floating halves and grounded parts)
+          +-----+  |  +-----+  |
+          | G3  |<-+--| G4  |<-+     G3: Y -> X, G4: Y -> Y, both inverting
+          +-----+     +-----+
+      cmfb on X steers G1 and G3's output sources, cmfb on Y those of G2 and G4
+```
+
+The five blocks are hand-written transistor-level schematics in ip/, and the OTA is also drawn
 (tools/layout/ota.py) and extracted, so the filter's figures below come from the schematic with
 the four OTAs replaced by the extracted cell. A Python model (asclowpass/model.py), built at each
-corner from block runs, carries the records that are too long for CI.
-
-The datasheet, doc/datasheet.rst, is the document to read first. It holds the block diagram, the
-pins, the operating conditions, every figure with its source and run, the model and its long
-records, and what changed in the port from the 0.35 um process.
+corner from block runs, carries the records that are too long for CI. The datasheet,
+doc/datasheet.rst, holds the pins, the operating conditions, every figure with its source and
+run, the model and its long records, and what changed in the port from the 0.35 um process.
 
 ## Results
 
