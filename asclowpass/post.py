@@ -18,6 +18,15 @@ STARTED_RAIL = 0.1
 SUPPLY = "i(vsup)"
 INPUTS = {"en": "i(ven)", "trim0": "i(vt0)", "trim1": "i(vt1)", "trim2": "i(vt2)", "trim3": "i(vt3)"}
 
+# sampling bench: the deck's tone, the periods judged, and the instants around each gate opening
+SAMPLING_TONE = 250.0
+SAMPLING_PERIODS = 1
+SAMPLES_AT_LEAST = 8
+SAMPLE_BEFORE_OPEN = 20e-9
+SAMPLE_AFTER_OPEN = 100e-9
+HOLD = ("v(holdp)", "v(holdn)")
+Y = ("v(xdut.yp)", "v(xdut.yn)")
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -189,8 +198,55 @@ def psrr(folder):
     say("psrr_tran_error_db", abs(tran_db - figures["psrr_1k_db"]))
 
 
+def falling_edges(time, clock):
+    # the 50% crossings, interpolated between the two points around each one
+    level = 0.5 * np.max(clock)
+    high = clock > level
+    index = np.nonzero(high[:-1] & ~high[1:])[0]
+    fraction = (clock[index] - level) / (clock[index] - clock[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sampling(folder):
+    fixed = measure.read_table(folder / "sampling_fixed.dat")
+    worst_common = []
+    for case in ("reset", "keep"):
+        table = measure.read_table(folder / f"sampling_{case}.dat")
+        time = table["time"]
+        if abs(time[-1] - fixed["time"][-1]) > 1e-9:
+            raise ValueError(f"{case}: the record ends at {time[-1]:.6g} s, the fixed-load one at {fixed['time'][-1]:.6g} s")
+
+        # every gate opening in the last whole tone periods
+        start = time[-1] - SAMPLING_PERIODS / SAMPLING_TONE
+        if start < max(time[0], fixed["time"][0]):
+            raise ValueError(f"{case}: record is shorter than {SAMPLING_PERIODS} periods of {SAMPLING_TONE:g} Hz")
+        opens = falling_edges(time, table["v(trk)"])
+        opens = opens[(opens >= start) & (opens + SAMPLE_AFTER_OPEN <= time[-1])]
+        if opens.size < SAMPLES_AT_LEAST:
+            raise ValueError(f"{case}: {opens.size} gate openings in the last {SAMPLING_PERIODS} tone periods, "
+                             f"at least {SAMPLES_AT_LEAST} needed")
+
+        # the hold capacitors against the fixed-load outputs at the same instants
+        instants = np.concatenate([opens - SAMPLE_BEFORE_OPEN, opens + SAMPLE_AFTER_OPEN])
+        held = {name: np.interp(instants, time, table[name]) for name in HOLD}
+        load = {name: np.interp(instants, fixed["time"], fixed[name]) for name in OUT}
+        error = difference(held, HOLD) - difference(load, OUT)
+        common = 0.5 * (held[HOLD[0]] + held[HOLD[1]]) - 0.5 * (load[OUT[0]] + load[OUT[1]])
+        say(f"error_{case}_mv", 1e3 * np.max(np.abs(error)))
+        say(f"cm_{case}_mv", 1e3 * np.max(np.abs(common)))
+        worst_common.append(np.max(np.abs(common)))
+
+        # kick-back into Y over the same periods, the fixed-load Y taken at the sampled run's steps
+        window = time >= start
+        kick = difference(table, Y)[window] - np.interp(time[window], fixed["time"], difference(fixed, Y))
+        say(f"y_kick_{case}_mv", 1e3 * np.max(np.abs(kick)))
+
+    say("cm_error_mv", 1e3 * max(worst_common))
+
+
 def main(argv):
-    figures = {"lowpass": lowpass, "trim": trim, "thd": thd, "startup": startup, "enable": enable, "psrr": psrr}
+    figures = {"lowpass": lowpass, "trim": trim, "thd": thd, "startup": startup, "enable": enable,
+               "sampling": sampling, "psrr": psrr}
     if len(argv) != 1 or argv[0] not in figures:
         raise SystemExit(f"usage: python3 -m asclowpass.post {{{','.join(figures)}}}")
     try:

@@ -375,3 +375,12 @@ Transient step of the PSRR check
    With a 10 us step the transient PSRR at 1 kHz differed from the AC figure by up to 4 dB on
    four mismatch samples at tt (about 1 uV at the output), and by up to 5.8 dB with 2 mVpp of
    ripple, so the error was numerical. A 2 us step brings it to 1 dB or less.
+
+Boost buffer that kills the start-up at ss
+   A buffer whose followers' drain current is sensed by an NMOS diode, with a half copy
+   compared against 3.5 nA from PB_FIX, turns on a 0.3/2 um PMOS boost source when a follower
+   carries less than a third of its bias. Into the reset hold capacitor it met the sampling rows
+   at tt and ff (0.03 and 0.02 mV of held error). At ss the whole IP drew 3.4 pA after the supply
+   ramp (current bench) and the sampling bench found no gate opening, while the same netlist with
+   the plain buffer started (0.43 uA). The cause was not found in time, so the plain buffer stays
+   in the IP and the sampling rows with the reset capacitor stand open.

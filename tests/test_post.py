@@ -153,6 +153,54 @@ def psrr_figures(folder, capsys):
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
+SAMPLED_COLUMNS = ("v(trk)", "v(holdp)", "v(holdn)", "v(xdut.yp)", "v(xdut.yn)")
+FIXED_COLUMNS = ("v(outp)", "v(outn)", "v(xdut.yp)", "v(xdut.yn)")
+
+
+def tone(time):
+    return 0.015 * np.sin(2 * np.pi * 250 * time)
+
+
+def sampled_record(held_diff=0.0, held_common=0.0, kick=0.0, stop=7e-3):
+    # gate closed from the start, first opening at 2.0625 ms, then 8 kS/s with 62.5 us of tracking
+    period, track, edge = 125e-6, 62.5e-6, 10e-9
+    opens = 2e-3 + track + period * np.arange(int((stop - 2e-3) / period) + 1)
+    corners = np.concatenate([opens, opens + edge, opens - track + period, opens - track + period + edge])
+    time = np.unique(np.concatenate([np.arange(0, stop, 1e-6), corners[corners < stop], [stop]]))
+    phase = np.mod(time - 2e-3, period)
+    trk = np.where(time < 2e-3 + track, 1.2,
+                   np.interp(phase, [0, edge, track, track + edge, period], [0, 1.2, 1.2, 0, 0]))
+    y = 0.4 + 0 * time
+    return {"time": time, "v(trk)": trk,
+            "v(holdp)": 0.65 + tone(time) + held_common + held_diff / 2,
+            "v(holdn)": 0.65 - tone(time) + held_common - held_diff / 2,
+            "v(xdut.yp)": y + kick / 2, "v(xdut.yn)": y - kick / 2}
+
+
+def fixed_record(stop=7e-3):
+    # a coarser grid than the sampled runs, so that the fixed-load waveforms are interpolated
+    time = np.linspace(0, stop, 1751)
+    return {"time": time, "v(outp)": 0.65 + tone(time), "v(outn)": 0.65 - tone(time),
+            "v(xdut.yp)": 0.4 + 0 * time, "v(xdut.yn)": 0.4 + 0 * time}
+
+
+def write_record(folder, case, record, columns):
+    rows = np.column_stack([record["time"], *(record[name] for name in columns)])
+    np.savetxt(folder / f"sampling_{case}.dat", rows, header=" ".join(("time",) + columns), comments="")
+
+
+def write_sampling(folder, reset, keep, fixed=None):
+    write_record(folder, "fixed", fixed or fixed_record(), FIXED_COLUMNS)
+    write_record(folder, "reset", reset, SAMPLED_COLUMNS)
+    write_record(folder, "keep", keep, SAMPLED_COLUMNS)
+
+
+def sampling_figures(folder, capsys):
+    post.sampling(folder)
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
 # psrr post step
 def test_psrr_transient_matches_known_ratio(tmp_path, capsys):
     write_psrr(tmp_path, 0.7 * 5e-3 * 10 ** (-70 / 20))
@@ -190,3 +238,84 @@ def test_psrr_refuses_silent_output(tmp_path):
     write_psrr(tmp_path, 0.0)
     with pytest.raises(ValueError, match="no 1 kHz tone"):
         post.psrr(tmp_path)
+
+
+# sampling post step
+def test_sampling_figures(tmp_path, capsys):
+    write_sampling(tmp_path, sampled_record(held_diff=0.3e-3, held_common=2e-3, kick=0.5e-3),
+                   sampled_record(held_diff=-0.1e-3, held_common=-1e-3, kick=0.2e-3))
+    figures = sampling_figures(tmp_path, capsys)
+    # the fixed-load grid is coarse, so allow the linear interpolation of a 250 Hz tone
+    assert figures["error_reset_mv"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["error_keep_mv"] == pytest.approx(0.1, abs=2e-3)
+    assert figures["cm_reset_mv"] == pytest.approx(2, abs=2e-3)
+    assert figures["cm_keep_mv"] == pytest.approx(1, abs=2e-3)
+    assert figures["y_kick_reset_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["y_kick_keep_mv"] == pytest.approx(0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("reset, keep", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_sampling_worst_common_mode_of_both_cases(tmp_path, capsys, reset, keep):
+    write_sampling(tmp_path, sampled_record(held_common=reset), sampled_record(held_common=-keep))
+    assert sampling_figures(tmp_path, capsys)["cm_error_mv"] == pytest.approx(3, abs=2e-3)
+
+
+@pytest.mark.parametrize("first, last", [(0.8e-3, 0.2e-3), (0.2e-3, 0.8e-3)])
+def test_sampling_worst_sample(tmp_path, capsys, first, last):
+    # an error at one opening only, early or late in the judged period
+    record = sampled_record()
+    for opening, size in ((3.0625e-3, first), (6.9375e-3, last)):
+        near = np.abs(record["time"] - opening) < 1e-6
+        record["v(holdp)"][near] += size
+    write_sampling(tmp_path, record, sampled_record())
+    figures = sampling_figures(tmp_path, capsys)
+    assert figures["error_reset_mv"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["cm_reset_mv"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_sampling_ignores_start_up(tmp_path, capsys):
+    record = sampled_record()
+    early = record["time"] < 2.5e-3
+    record["v(holdp)"][early] += 5e-3
+    record["v(xdut.yp)"][early] += 5e-3
+    write_sampling(tmp_path, record, sampled_record())
+    figures = sampling_figures(tmp_path, capsys)
+    assert figures["error_reset_mv"] < 2e-3
+    assert figures["y_kick_reset_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_sampling_refuses_missing_case(tmp_path):
+    write_sampling(tmp_path, sampled_record(), sampled_record())
+    (tmp_path / "sampling_keep.dat").unlink()
+    with pytest.raises(ValueError, match="no such file"):
+        post.sampling(tmp_path)
+
+
+def test_sampling_refuses_gate_that_never_opens(tmp_path):
+    record = sampled_record()
+    record["v(trk)"][:] = 0.0
+    write_sampling(tmp_path, record, sampled_record())
+    with pytest.raises(ValueError, match="gate openings"):
+        post.sampling(tmp_path)
+
+
+def test_sampling_refuses_short_record(tmp_path):
+    write_sampling(tmp_path, sampled_record(stop=3.5e-3), sampled_record(stop=3.5e-3), fixed_record(stop=3.5e-3))
+    with pytest.raises(ValueError, match="shorter than"):
+        post.sampling(tmp_path)
+
+
+def test_sampling_refuses_runs_of_unequal_length(tmp_path):
+    write_sampling(tmp_path, sampled_record(stop=6e-3), sampled_record())
+    with pytest.raises(ValueError, match="the record ends"):
+        post.sampling(tmp_path)
+
+
+def test_sampling_refuses_garbled_file(tmp_path):
+    write_sampling(tmp_path, sampled_record(), sampled_record())
+    path = tmp_path / "sampling_fixed.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace(lines[100].split()[2], "garbled")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not a number"):
+        post.sampling(tmp_path)
