@@ -15,6 +15,32 @@ The IP has no synthesised logic. The trim code is four static pins set at test, 
 decoded by transistors inside ptat_ref and trim_mirror, so there is no RTL, logic flow or logic
 fault to build.
 
+Changes since the recorded figures
+---------------------------------
+
+The tables below were recorded on the commit that added the model (sign-off run inside .ci/run,
+OTA extracted) and have not been renewed yet. The design has changed since in four ways, each
+measured with single-bench runs (``signoff sim``, OTA extracted):
+
+- EN and TRIM are decoded on sg13_hv devices, so the input pins draw no gate current (at most
+  1.1e-7 nA with EN high, current bench, every corner). The supply current now counts every pin:
+  0.454 uA at tt, code 8.
+- The CMFB tails run from PB_OTA. X and Y sit 2.3 to 9.9 mV below VCM at every corner, and the
+  least pair V_SD inside the IP is 129.1 mV at ff_wcs (internal bench).
+- The OTA's output sources are quieter (steered part 0.15/80 um, fixed part 2.8/54 um) and the OTA
+  is redrawn with every matched group about a common centre. Output noise is 165.6 to 197.5 uVrms
+  over the five corners, so the stretch row of 200 uVrms is met. The integrating caps are 1.2%
+  smaller to keep f_-3dB. Offset sigma, 30 samples at tt: 5.74 mV before the redraw and 7.10 mV
+  after.
+- Differential PSRR with four mismatch samples is 70.5 to 74.8 dB at tt and 62.0 to 73.9 dB at
+  ff (the lesser of 50 Hz and 1 kHz, psrr bench), and the common-mode PSRR is 37.5 to 38.9 dB at
+  tt.
+
+Into a sampling ADC (8 kS/s, 62.5 us of tracking through a transmission gate onto 2 pF), the
+held differential sample lies within 0.009 to 0.063 mV of the fixed-load output when the hold
+capacitor keeps its last sample. With the hold capacitor reset to VSS before each track phase it
+is 1.5 to 24.7 mV off, so only the first condition is supported (sampling bench, five corners).
+
 Block diagram
 -------------
 

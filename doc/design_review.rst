@@ -259,3 +259,114 @@ Checked and found sound by the second reviewer: EN high before VDD, clamp leakag
 a monotonic trim, the trim range of about 2.08 in current, reaching 1 kHz with mismatch at both
 crossings, the corner set against the specification's ranges, and a reference sigma near 1%.
 The reviewer suggested the mismatch phase-margin row also at ff_wcs, which was added.
+
+Third round: sampling load, pin currents, bias tracking and matching
+--------------------------------------------------------------------
+
+Runs on the whole IP at the code that each corner's search picks, with the OTA extracted, showed
+what an integrator would meet first (RV-5 to RV-11). The plan's section on driving a sampling
+ADC, drawing every block and the fourth-order version was reviewed once by a fresh reviewer with
+the specification alone (DR-8 to DR-12, in the design review of the plan). Figures are from
+single-bench runs (``signoff sim``, OTA extracted) on the commits that made each change, unless
+they name the sign-off run inside .ci/run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it, and its result
+   * - RV-5
+     - The four lv NMOS pull-downs of the EN inverters (0.15/80 um) tunnel from their gates, so
+       39 nA flows into EN at tt, 5 nA at ss and 220 nA at ff. The current and enable benches
+       averaged i(vsup) only, and the IP's 0.44 uA was really 0.48 uA at tt.
+     - serious
+     - EN and TRIM decoding on sg13_hv devices (DR-12). The current and enable benches print
+       every pin's current, and supply_current is their sum.
+     - current bench: EN draws 1.0e-7 nA at tt and at most 1.1e-7 nA at any corner (row pin_current,
+       at most 1 nA), and the EN-low pin currents stay below 2e-5 nA (row pin_current_off).
+       Supply current with every pin counted: 0.454 uA at tt (code 8), 0.381 to 0.554 uA over
+       the five corners. enable_off_current 0.14 to 7.6 nA.
+   * - RV-6
+     - Into a 2 pF hold capacitor reset to VSS before each track phase (8 kS/s, 62.5 us of
+       tracking), the held sample kept 30% of the signal: 20.7 mV of error on a 29.75 mV peak,
+       because the PMOS follower turns off and its 17 nA source recharges 2 pF at 8.3 mV/us.
+     - serious
+     - The sampling bench and its rows come first. A buffer that senses each follower's current
+       and turns on a PMOS boost source when it falls below a third of its bias met the reset case
+       at tt and ff, but left the IP unbiased after the supply ramp at ss, so it is not in the IP.
+     - sampling bench with the plain buffer: held error with reset 1.5 to 24.7 mV (row
+       sample_error_reset, at most 0.25 mV) and common mode 10.7 to 156.9 mV off (row
+       sample_common_mode, at most 5 mV), both open in signoff/pending. Keeping the last sample:
+       0.009 to 0.063 mV (row sample_error_keep, met).
+   * - RV-7
+     - The start-up row judged only the output, and G1/G3 does not depend on the bias, so a
+       reference stuck low would pass.
+     - serious
+     - The startup bench compares the supply current over the last 2 ms with the operating
+       point at the picked code.
+     - Row startup_current (at most 2%): 0.002 to 0.005% at tt, ss and ss_bcs. A reference
+       that stays off reads 100%.
+   * - RV-8
+     - The cmfb bench took 180 degrees plus the phase at unity loop gain, so a loop of the wrong
+       sign would read near 360 degrees less its lag and pass.
+     - serious
+     - The loop gain at 10 Hz must be positive and real, or the bench stops with an error, and
+       the margin is taken against that.
+     - cmfb bench: sign_x and sign_y print 1 at every corner. With the loop gain's sign
+       inverted in a copy of the bench, the run stops with the error and the cmfb_stability row
+       is not measured, so it fails.
+   * - RV-9
+     - The CMFBs ran on PB_FIX, which the trim does not move, while the OTAs' fixed output
+       sources scale with the code. At ff_wcs X and Y sat 20 to 36 mV below VCM, and the
+       pair_saturation row ran on a block bench at code 7 with its inputs at exactly 0.40 V.
+     - serious
+     - The CMFB tails take their bias from PB_OTA (DR-8). pair_saturation and g1_g3_match are
+       measured inside the whole IP at the picked code (bench internal), with the block-bench
+       rows kept beside them.
+     - internal bench: X and Y within 2.3 to 9.9 mV of VCM (row integrator_cm, at most
+       15 mV), pair V_SD at least 129.1 mV at ff_wcs (row pair_saturation, at least 118 mV), G1/G3
+       -0.03 to +0.11 dB (row g1_g3_match). Before the change X and Y sat 20 to 24 mV low at
+       ff_wcs.
+   * - RV-10
+     - The drawn OTA matched its pair but not its mirrors: the NMOS mirror row put the
+       centroids of q3a/q5a and q4a/q6a 2.0 um apart, the PMOS sources were not interleaved, the
+       pair rows had no dummies, no substrate ring stood near the input wells, and INP's Metal2 was
+       34.6 um against INN's 15.8 um.
+     - minor
+     - Every matched group is placed about a common centre (the 1/80 um devices
+       q3a q4a q5a q6a q6a q5a q4a q3a, the level shifters and output devices ABBA, the PMOS
+       sources split on either side of a centre tap), dummy wells and devices at the row ends,
+       a p+ ring round the pair's wells, and symmetric wiring. The drawing primitives moved to
+       tools/layout/draw.py.
+     - rules bench, row centroid_distance (at most 0.1 um): 0.000 um over seven groups.
+       Wiring capacitance of D1/D2 within 1.4% (16% before), C1/C2 within 0.5%. Offset bench, 30
+       samples at tt: sigma 5.74 mV before the redraw and 7.10 mV after, both with the new source
+       sizes; the kit's mismatch model has no gradient, so the redraw cannot lower it there.
+   * - RV-11
+     - The README began with the tools and the layout of the repository, not with what the IP
+       is.
+     - minor
+     - The README opens with the IP and its block diagram, then the table of results.
+     - README.md.
+   * - DR-8
+     - A CMFB on untrimmed PB_FIX cannot follow the OTAs' current at high codes and at the other
+       ranges.
+     - serious
+     - CMFB tails on PB_OTA.
+     - As RV-9. The other ranges come with the fourth-order version.
+   * - DR-11
+     - A plain flipped voltage follower has no design window over 1.08 to 1.32 V.
+     - serious
+     - Not used. The sensed boost above was tried instead.
+     - As RV-6, open.
+   * - DR-12
+     - Small lv gates on EN cannot meet both the 1 nA pin rule and the 10 nA EN-low row.
+     - serious
+     - Every gate on EN and TRIM is sg13_hv (0.3/2 um), and the series enable switches are hv
+       with their wells on their sources.
+     - As RV-5. startup, startup_ramps and startup_enable_timing met at ss and ss_bcs (1.08 V,
+       0 C): 2.5 ms, at most 11.5 ms and at most 12.5 ms.

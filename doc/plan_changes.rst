@@ -116,3 +116,22 @@ common-mode phase margin at ff and ff_wcs, and start-up at ss. The startup bench
 10 us and 10 ms supply ramps at ss and ff, and the 10 ms ramp with EN rising at 5 ms (about half
 the supply) and at 11 ms. Outside CI, ``make crossings`` runs the block benches and lowpass,
 trim, noise and startup at slow and cold with 1.32 V, and at fast and hot with 1.08 V.
+
+Pins, bias tracking and the sampling load (added to Beyond the specification)
+-----------------------------------------------------------------------------
+
+The supply current of the IP is now the sum of the currents into VDD, EN and TRIM0 to TRIM3. The
+lv NMOS pull-downs of the EN inverters tunnelled 39 nA into EN at tt and 220 nA at ff, so the
+earlier 0.44 uA at tt was really about 0.48 uA. Every gate on EN and the TRIM pins is now a
+0.3/2 um sg13_hv device, and the series enable switches of ptat_ref and trim_mirror are hv with
+their wells on their sources. Each input pin then draws well under 1 nA with EN high and low, and
+the whole IP draws 0.454 uA at tt with every pin counted (current bench, code 8).
+
+The CMFB tails take their bias from PB_OTA instead of PB_FIX, so that the steered share of the
+OTAs' output current follows the trim code, and X and Y stay within 10 mV of VCM at every corner.
+The pair's V_SD, G1/G3 and the integrator common mode are measured inside the whole IP at the
+picked code (bench internal).
+
+The output into a sampling ADC is judged by the bench sampling at every corner. The buffer as
+built meets the case where the hold capacitor keeps its last sample, but not the case where it is
+reset to VSS. The boost buffer that was tried is described in the design notes.
