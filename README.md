@@ -2,7 +2,7 @@
 
 asclowpass is a 1 kHz second-order Gm-C low-pass filter for the vibration and strain channels of a
 condition-monitoring chip, where it sits ahead of a slow ADC. It is built on IHP SG13G2 with the
-sg13_lv devices and runs from 1.08 to 1.32 V on 0.44 uA. Its four transconductors are the
+sg13_lv devices and runs from 1.08 to 1.32 V on 0.45 uA (tt, every pin counted). Its four transconductors are the
 bulk-driven modified symmetrical OTA with composite transistors in weak inversion from E. D. C.
 Cotrim's thesis, "An ultra-low-voltage, ultra-low-power CMOS transconductance amplifier for
 low-frequency Gm-C applications" (title translated from Portuguese, Federal University of Itajuba,
@@ -38,8 +38,11 @@ run, the model and its long records, and what changed in the port from the 0.35 
 
 Every row of the specification at each corner. The OTA is the extracted layout (parasitics "c")
 and the other four blocks are transistor-level schematics. The run is `signoff run
-signoff/asclowpass.toml`, whole, inside `.ci/run` on a clean clone of the commit that carries
-this table (ngspice 45, SG13G2 models from PDK_ROOT). Its verdict is SIGNOFF OPEN: every locked
+signoff/asclowpass.toml`, whole, inside `.ci/run` on a clean clone of commit 1e8377a (ngspice 45,
+SG13G2 models from PDK_ROOT). The design has changed since (thick-oxide EN and TRIM decoding,
+CMFB bias from PB_OTA, quieter OTA sources, the redrawn OTA), and this table has not been renewed;
+the section "Changes since the recorded figures" of the datasheet gives what was measured since,
+and signoff/pending lists what is open, including the sampling rows with a reset hold capacitor. Its verdict is SIGNOFF OPEN: every locked
 row is met, and two of the project's own rows stand open in signoff/pending (trim_code_range
 and bias_supply, each after three recorded attempts). The datasheet gives the project's own rows,
 the mismatch spreads, the enable current and the model's figures.
@@ -92,7 +95,7 @@ environment, or else the user's own) and stop with a message naming what is miss
 | `make demo` | runs the filter alone at typical and writes build/demo/response.png |
 | `make sim BENCH=trim CORNER=ss` | one bench at one corner |
 | `make review` | the block benches of the design review at every corner |
-| `make noise-split` | each device's share of the output noise at tt |
+| `make noise-split` | each device's share of the output noise at tt, on the schematic so that devices keep their names |
 | `make tables` | rebuilds the gm/ID tables into build/gmid (`make gmid` renews tools/gmid) |
 | `make sweeps` | f_-3dB over every code and over temperature, responses and start-up on transistors, into doc/sweeps.md and its plots (about 11 minutes) |
 | `make long-records` | the model's mismatch THD histograms, long output spectrum and dynamic range, into doc/long_records.md and its plots |
