@@ -115,6 +115,15 @@ cwsum1 SUM1 VSS 3f
 cwsum2 SUM2 VSS 3f
 cwpd2 PD2 VSS 3f
 cwfix FIX_D VSS 2f
+* The mid nodes of the output stacks join 13 or 14 fingers of 120 um. Without a load there,
+* the quasi-static model of the bottom device lifted FIXO_A to 1.8 V as the bias came up, and
+* ngspice lost its time step in one mismatch sample of the offset bench.
+cwfoa FIXO_A VSS 5f
+cwfob FIXO_B VSS 5f
+cwoa OTA_A VSS 5f
+cwob OTA_B VSS 5f
+cwia IN_A VSS 5f
+cwib IN_B VSS 5f
 cwota PB_OTA VSS 5f
 cwin PB_IN VSS 5f
 cwpbf PB_FIX VSS 5f
