@@ -7,6 +7,7 @@ rsn inn_src inn 10k
 
 xdut vdd 0 inp inn outp outn vcm en trim0 trim1 trim2 trim3 asclowpass
 
-* sampling load
-cop outp 0 2p
-con outn 0 2p
+* sampling load, taken off by the sampling bench
+.param cload=2p
+cop outp 0 {cload}
+con outn 0 {cload}

@@ -1,21 +1,16 @@
 * asclowpass sampling: each output through a transmission gate onto 2 pF at 8 kS/s, against a fixed 2 pF
 .include ../ip/asclowpass.spice
-.include pins.spice
+.include fixture.spice
 
 * Three runs of one filter: into a fixed 2 pF as in fixture.spice, then sampled with the hold
 * capacitor reset to VSS, then sampled with it keeping its last sample. One filter a run keeps
 * the operating point that of every other filter bench.
-.param sampled=0 rst_on=1 cfix=2p
+.param sampled=0 rst_on=1
 .param tclk=2m period=125u track=62.5u edge=10n
 
 * the tone of the thd bench, 60 mVpp differential at 250 Hz, through the fixture's 10 kOhm
 vp inp_src mid sin(0 15m 250 0 0 0) ac 0.5
 vn inn_src mid sin(0 -15m 250 0 0 0) ac -0.5
-rsp inp_src inp 10k
-rsn inn_src inn 10k
-xdut vdd 0 inp inn outp outn vcm en trim0 trim1 trim2 trim3 asclowpass
-cfixp outp 0 {cfix}
-cfixn outn 0 {cfix}
 
 * transmission gates onto the hold capacitors, closed until the first opening at tclk + track
 vtrk trk 0 pulse({sampled*vdd} 0 {tclk+track} {edge} {edge} {period-track-edge} {period})
@@ -45,7 +40,7 @@ run
 wrdata sampling_fixed.dat v(outp) v(outn) v(xdut.yp) v(xdut.yn)
 
 alterparam sampled = 1
-alterparam cfix = 1e-18
+alterparam cload = 1e-18
 reset
 run
 wrdata sampling_reset.dat v(trk) v(holdp) v(holdn) v(xdut.yp) v(xdut.yn)

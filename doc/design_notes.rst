@@ -384,3 +384,39 @@ Boost buffer that kills the start-up at ss
    ramp (current bench) and the sampling bench found no gate opening, while the same netlist with
    the plain buffer started (0.43 uA). The cause was not found in time, so the plain buffer stays
    in the IP and the sampling rows with the reset capacitor stand open.
+
+Thick-oxide EN and TRIM decoding
+   The lv NMOS pull-downs of the EN inverters tunnelled 39 nA into EN at tt and 220 nA at ff,
+   and small lv gates cannot meet both the 1 nA pin rule and the 10 nA EN-low row. Every gate on
+   EN and the TRIM pins is now a 0.3/2 um sg13_hv device, and the VLOW rail of the trim inverters
+   and the second TRIM2 inversion are gone. The notes above on VLOW and the long lv pull-downs
+   describe the earlier lv decoding.
+
+Reference moved with the supply once ENB reached VSS
+   With a full hv inverter ENB sits at VSS instead of 174 mV, and the thin-oxide series switches
+   tunnelled more from PG and IREF. The reference alone then moved 0.96% over the supply at
+   ff_wcs, and bias_supply read 1.65%. The series enable switches of ptat_ref and the four fold
+   switches of trim_mirror are hv as well, which brings bias_supply back to 1.148% at ff_wcs
+   (bias bench, schematic).
+
+hv switches with their wells on VDD
+   Body effect left a 1/0.4 um hv switch 0.1 to 0.4 nA at ss and 0 C against 3 to 20 nA needed.
+   Each switch's well now sits on its source. The trim pass devices had the same fault: with the
+   well on VDD their conductance fell about 40 times at ss and 0 C, and the bias bench's
+   operating point found a dead trim at 7 of the 16 codes. Their wells sit on Gn, the higher node
+   when off and the source when on.
+
+Dead reference in the model bench at ss
+   The EN-gated lv PMOS on KICK that the hv NMOS pull-down replaced had also given KICK a small
+   off leak. Without it the model bench's offset sweep at ss started from a dead reference. An
+   always-off lv PMOS (xs6) restores the leak.
+
+Time step lost in the offset bench
+   One mismatch sample at tt stopped with "timestep too small", because start-up drove the mid
+   node of the 13-finger output stack to 1.8 V in the quasi-static model. 5 fF wire loads on the
+   mid nodes of the three output stacks keep it near 1 V, and the sample runs.
+
+Edge sample in the EN-low average
+   The enable post step averaged up to the first sample after the EN edge, which carries the
+   gates' charging current and read as 4 to 7 pA of EN current. Averages now end at the start of
+   each edge.
