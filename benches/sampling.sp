@@ -12,9 +12,19 @@
 vp inp_src mid sin(0 15m 250 0 0 0) ac 0.5
 vn inn_src mid sin(0 -15m 250 0 0 0) ac -0.5
 
+* ADC clock buffers on the ramped supply
+* The clocks come from inverters on VDD, as the ADC's own would. Pulse sources straight onto the
+* switch gates stood at full level while VDD was still 0 V, and the initial operating point of
+* both sampled runs then converged only through ngspice's transient fallback.
+.subckt clock_inverter in out vdd vss
+xn out in vss vss sg13_lv_nmos w=1u l=0.13u
+xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends clock_inverter
+
 * transmission gates onto the hold capacitors, closed until the first opening at tclk + track
-vtrk trk 0 pulse({sampled*vdd} 0 {tclk+track} {edge} {edge} {period-track-edge} {period})
-vtrkb trkb 0 pulse({(1-sampled)*vdd} {vdd} {tclk+track} {edge} {edge} {period-track-edge} {period})
+vtrk trk_src 0 pulse({(1-sampled)*vdd} {vdd} {tclk+track} {edge} {edge} {period-track-edge} {period})
+xtrk trk_src trk vdd 0 clock_inverter
+xtrkb trk trkb vdd 0 clock_inverter
 xswnp outp trk holdp 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xswpp outp trkb holdp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xswnn outn trk holdn 0 sg13_lv_nmos w=1u l=0.13u ng=1
@@ -24,8 +34,9 @@ chn holdn 0 2p
 
 * reset to VSS from 2 us after each opening to 0.5 us before the gate closes again
 * Into the fixed load the reset stays on, so that the open hold nodes still have a DC path.
-vrst rst 0 pulse({(1-sampled)*vdd} {(rst_on*sampled+1-sampled)*vdd} {tclk+track+2u} {edge} {edge}
+vrst rst_src 0 pulse({sampled*vdd} {sampled*(1-rst_on)*vdd} {tclk+track+2u} {edge} {edge}
 + {period-track-2.5u-2*edge} {period})
+xrst rst_src rst vdd 0 clock_inverter
 xrstp holdp rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xrstn holdn rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
