@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCK_BENCHES := bias trimleak ota cmfb cmstep buffer
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/ngspice
 
-.PHONY: all requirements tables gmid test layout layout-png signoff check sim review crossings demo noise-split clean sweeps long-records datasheet
+.PHONY: all requirements tables gmid test layout layout-png signoff check sim review crossings demo noise-split clean sweeps long-records datasheet results
 
 all: tables
 
@@ -78,3 +78,7 @@ long-records: layout
 
 # every plot and generated table of the datasheet
 datasheet: layout-png sweeps long-records
+
+# result tables of the datasheet and the README from the last whole sign-off run in build/signoff
+results:
+	$(PYTHON) tools/results.py --run "$(RUN)"

@@ -29,6 +29,11 @@ rsn sn inn 10k
 cop outp 0 2p
 con outn 0 2p
 
+* Every operating point of the whole IP needs gmin stepping, so the direct Newton iterations
+* that always fail first are skipped. Benches with a transient keep them, because a different
+* initial state of the transient's own operating point made one start-up run lose its time step.
+.option noopiter
+
 .control
 * The chokes are open above a few mHz, so the search sees the filter with both common-mode
 * loops open. Its differential response does not depend on them.

@@ -2,8 +2,9 @@
 * The code nearest 1 kHz at 1.2 V and 27 C, as the trim is set at test. f_-3dB rises with the
 * code, so codes 0 and 15 and then four halvings of the interval between them find it in six
 * AC runs. The run then goes back to the corner's supply and temperature at that code. Loop
-* state lives in variables, because vectors die with each new plot, and reset brings back the
-* corner's .temp, so the search sets 27 C again after each reset.
+* state lives in variables, because vectors die with each new plot. The search sets each code
+* by altering the DC levels of the TRIM sources, with no reset between steps, because a reset
+* re-reads the kit's models and restarts the operating point from nothing (about 2 s a step).
 op
 let vdd_op = v(vdd)
 set vdd_corner = "$&vdd_op"
@@ -23,6 +24,8 @@ if fixed_code >= 0
   set best_code = "$&fixed_code"
   echo "code = $best_code"
 else
+  reset
+  option temp = 27
   set low_code = 0
   set high_code = 15
   set step_index = 0
@@ -43,9 +46,14 @@ else
     end
 
     if $code_index >= 0
-      alterparam code = $code_index
-      reset
-      option temp = 27
+      let level0 = 1.2*($code_index - 2*floor($code_index/2))
+      let level1 = 1.2*(floor($code_index/2) - 2*floor($code_index/4))
+      let level2 = 1.2*(floor($code_index/4) - 2*floor($code_index/8))
+      let level3 = 1.2*floor($code_index/8)
+      alter vt0 dc = $&level0
+      alter vt1 dc = $&level1
+      alter vt2 dc = $&level2
+      alter vt3 dc = $&level3
       ac dec 20 10 30k
       let gain_diff = db(v(outp) - v(outn))
       let f_search = -1

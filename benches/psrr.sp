@@ -39,9 +39,12 @@ print psrr_50_db psrr_1k_db psrr_db cm_psrr_50_db cm_psrr_1k_db
 let gain_1k = $gain_1k
 print psrr_1k_db gain_1k > psrr_ac.txt
 
-* 10 mVpp of ripple at 1 kHz from 5 ms on, after start-up, for the transient check
+* 40 mVpp of ripple at 1 kHz from 5 ms on, after start-up, for the transient check
 * A 10 us step left errors of up to 4 dB at 70 dB of PSRR (1 uV at the output), 2 us about 1 dB.
-alterparam ripple = 10m
+* With 10 mVpp a mismatch sample at 88.5 dB (0.13 uV at the output) read 81.5 dB, and a 1 us
+* step read 97.0 dB, so the residue was the solver's own resolution and not the record. 40 mVpp
+* puts the output four times above it (87.8 dB) and is still small-signal.
+alterparam ripple = 40m
 reset
 run
 wrdata psrr.dat v(outp) v(outn) v(vdd)

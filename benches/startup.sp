@@ -9,7 +9,7 @@ vp inp_src mid dc {vdiff/2} ac 0.5
 vn inn_src mid dc {-vdiff/2} ac -0.5
 
 .save v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(vdd)
-.tran 10u 30m 0 20u
+.tran 10u 24m 0 20u
 
 .control
 set wr_vecnames
@@ -32,7 +32,7 @@ wrdata startup.dat v(outp) v(outn) v(inp_src) v(inn_src) i(vsup) v(vdd)
 
 * A reference stuck low still passes the output checks, since G1/G3 does not depend on the
 * bias, so the supply current at the end must match the operating point.
-meas tran idd_end avg i(vsup) from=28m to=30m
+meas tran idd_end avg i(vsup) from=22m to=24m
 let idd_end_na = -idd_end*1e9
 let idd_final_pct = 100*abs(idd_end_na/$idd_op - 1)
 print idd_end_na idd_final_pct

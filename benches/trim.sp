@@ -5,6 +5,11 @@
 vp inp_src mid dc 0 ac 0.5
 vn inn_src mid dc 0 ac -0.5
 
+* Every operating point of the whole IP needs gmin stepping, so the direct Newton iterations
+* that always fail first are skipped. Benches with a transient keep them, because a different
+* initial state of the transient's own operating point made one start-up run lose its time step.
+.option noopiter
+
 .control
 set wr_vecnames
 set wr_singlescale

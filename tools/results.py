@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""Result tables of the datasheet and the README from one whole sign-off run."""
+
+import argparse
+import csv
+import math
+import re
+import statistics
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss", "ff", "ss_bcs", "ff_wcs"]
+README_BEGIN = "<!-- results: tools/results.py writes the table below -->"
+README_END = "<!-- results end -->"
+
+
+def read_rows(config):
+    """Every [[spec]] row of a configuration and of the files it includes, by name."""
+    data = tomllib.loads(config.read_text())
+    rows = {}
+    include = data.get("include")
+    if include:
+        for row in read_rows(Path(include)).values():
+            rows[row["name"]] = dict(row, locked=True)
+    for row in data.get("spec", []):
+        rows[row["name"]] = dict(row, locked=False)
+    return rows
+
+
+def parse_where(where):
+    """'ss_bcs tramp=10u sample 3' -> ('ss_bcs', {'tramp': '10u'}, 3)"""
+    words = where.split()
+    if not words:
+        raise ValueError("empty where")
+    corner, settings, sample = words[0], {}, None
+    rest = words[1:]
+    while rest:
+        word = rest.pop(0)
+        if word == "sample":
+            if not rest or not rest[0].isdigit():
+                raise ValueError(f"sample without a number in {where!r}")
+            sample = int(rest.pop(0))
+        elif "=" in word:
+            key, value = word.split("=", 1)
+            settings[key] = value
+        else:
+            raise ValueError(f"unknown word {word!r} in {where!r}")
+    return corner, settings, sample
+
+
+def read_values(path):
+    """Figures of a values.csv as {row: [(corner, settings, sample, value, netlist)]}."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a values.csv of signoff (columns {reader.fieldnames})")
+        for line in reader:
+            value = float(line["value"])
+            if not math.isfinite(value):
+                raise ValueError(f"{path}: {line['row']} at {line['where']} is {line['value']}")
+            corner, settings, sample = parse_where(line["where"])
+            values.setdefault(line["row"], []).append((corner, settings, sample, value, line["netlist"]))
+    if not values:
+        raise ValueError(f"{path}: no figures")
+    return values
+
+
+def margin(row, value):
+    """Distance to the nearer limit, negative when missed."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances) if distances else math.inf
+
+
+def worst(row, values):
+    """The value with the least margin, so that a worst case does not depend on the order."""
+    return min(values, key=lambda value: (margin(row, value), value))
+
+
+def met(row, value):
+    return margin(row, value) >= 0
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    magnitude = abs(value)
+    if magnitude >= 100:
+        return f"{value:.1f}"
+    if magnitude >= 1:
+        return f"{value:.3g}" if magnitude < 10 else f"{value:.2f}"
+    return f"{value:.3g}"
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    unit = f" {unit}" if unit else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    return "no limit"
+
+
+def corner_table(rows, values, pending):
+    """Nominal figures, worst over any 'at' settings, per corner."""
+    table = []
+    for name, row in rows.items():
+        if row.get("samples") or name not in values:
+            continue
+        cells = {}
+        for corner in CORNERS:
+            found = [value for where, _, sample, value, _ in values[name] if where == corner and sample is None]
+            if found:
+                cells[corner] = worst(row, found)
+        if not cells:
+            continue
+        missed = [corner for corner, value in cells.items() if not met(row, value)]
+        if not missed:
+            status = "met"
+        elif row.get("stretch"):
+            status = "stretch, missed at " + ", ".join(missed)
+        elif any(key.startswith(f"asclowpass:spec:{name}") or key.startswith(f"ota:spec:{name}") for key in pending):
+            status = "open (pending), missed at " + ", ".join(missed)
+        else:
+            status = "missed at " + ", ".join(missed)
+        table.append((name, row, cells, status))
+    return table
+
+
+def mismatch_table(rows, values):
+    table = []
+    for name, row in rows.items():
+        if not row.get("samples") or name not in values:
+            continue
+        for corner in CORNERS:
+            found = [value for where, _, sample, value, _ in values[name] if where == corner and sample is not None]
+            if not found:
+                continue
+            spread = statistics.stdev(found) if len(found) > 1 else 0.0
+            table.append((name, row, corner, found, spread))
+    return table
+
+
+def read_pending(path):
+    keys = []
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.append(line.split()[0])
+    return keys
+
+
+def rst_table(header, lines, widths=None):
+    out = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        out.append("   :widths: " + " ".join(str(width) for width in widths))
+    out.append("")
+    for line in [header] + lines:
+        out.append(f"   * - {line[0]}")
+        out.extend(f"     - {cell}" for cell in line[1:])
+    return out + [""]
+
+
+def filter_rst(rows, values, ota_rows, ota_values, pending, run):
+    nominal = corner_table(rows, values, pending)
+    header = ["row", "limit"] + CORNERS + ["status"]
+    out = [
+        f".. Generated by tools/results.py from {run['source']}. Do not edit; rerun the script.",
+        "",
+        f"Figures of {run['name']}. The OTA is the extracted layout (parasitics \"c\") and the other",
+        "blocks are transistor-level schematics. A row with settings (supply ramps, EN timing) gives its",
+        "worst figure at each corner. Unit as in the limit.",
+        "",
+        "Rows of the specification",
+        "~~~~~~~~~~~~~~~~~~~~~~~~~",
+        "",
+    ]
+    locked = [line for line in nominal if line[1]["locked"]]
+    own = [line for line in nominal if not line[1]["locked"]]
+    for title, group in (("", locked), ("The project's own rows", own)):
+        if title:
+            out += [title, "~" * len(title), ""]
+        lines = []
+        for name, row, cells, status in group:
+            lines.append([name, limit_text(row)] + [number(cells[corner]) if corner in cells else "" for corner in CORNERS]
+                         + [status])
+        out += rst_table(header, lines)
+
+    out += ["Mismatch", "~~~~~~~~", "",
+            "Fixed-seed samples, each at the code that its own search picked.", ""]
+    lines = []
+    for name, row, corner, found, spread in mismatch_table(rows, values):
+        statistic = row.get("statistic")
+        if statistic == "sigma":
+            figure = f"sigma {number(spread)}"
+        else:
+            figure = f"{number(min(found))} to {number(max(found))}, sigma {number(spread)}"
+        state = "met" if statistic == "sigma" and met(row, spread) or statistic != "sigma" and all(met(row, value) for value in found) else "missed"
+        lines.append([name, corner, str(len(found)), limit_text(row), figure, state])
+    out += rst_table(["row", "corner", "samples", "limit", "spread", "status"], lines)
+
+    if ota_rows:
+        out += ["The drawn OTA alone", "~~~~~~~~~~~~~~~~~~~", ""]
+        lines = []
+        for name, row, cells, status in corner_table(ota_rows, ota_values, pending):
+            lines.append([name, limit_text(row)] + [number(cells[corner]) if corner in cells else "" for corner in CORNERS[:3]]
+                         + [status])
+        out += rst_table(["row", "limit"] + CORNERS[:3] + ["status"], lines)
+    return "\n".join(out)
+
+
+def readme_table(rows, values, pending):
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for name, row, cells, status in corner_table(rows, values, pending):
+        if not row["locked"]:
+            continue
+        lines.append(f"| {name} | {limit_text(row)} | "
+                     + " | ".join(number(cells[corner]) if corner in cells else "" for corner in CORNERS)
+                     + f" | {status} |")
+    for name, row, corner, found, spread in mismatch_table(rows, values):
+        if row["locked"] and row.get("statistic") == "sigma":
+            lines.append(f"| {name} ({len(found)} samples, sigma) | {limit_text(row)} | "
+                         + " | ".join(number(spread) if item == corner else "" for item in CORNERS)
+                         + f" | {'met' if met(row, spread) else 'missed'} |")
+    return "\n".join(lines)
+
+
+def replace_between(text, begin, end, body):
+    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.DOTALL)
+    if not pattern.search(text):
+        raise ValueError(f"markers {begin!r} and {end!r} not found")
+    return pattern.sub(lambda _: f"{begin}\n{body}\n{end}", text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", type=Path, default=Path("build/signoff"), help="signoff's build folder of the whole run")
+    parser.add_argument("--run", required=True, help="the run, e.g. 'the CI run on a clean clone of commit 1234abc'")
+    parser.add_argument("--rst", type=Path, default=Path("doc/results.rst"))
+    parser.add_argument("--readme", type=Path, default=Path("README.md"))
+    args = parser.parse_args()
+    if not args.run.strip():
+        parser.error("--run must name the run, e.g. RUN='the CI run on a clean clone of commit 1234abc'")
+
+    rows = read_rows(Path("signoff/asclowpass.toml"))
+    values = read_values(args.build / "asclowpass" / "spec" / "values.csv")
+    ota_rows = read_rows(Path("signoff/ota.toml"))
+    ota_values = read_values(args.build / "ota" / "spec" / "values.csv")
+    pending = read_pending("signoff/pending")
+    missing = [name for name, row in rows.items() if name not in values and not row.get("stretch")]
+    run = {"name": args.run, "source": f"{args.build}/*/spec/values.csv"}
+    args.rst.write_text(filter_rst(rows, values, ota_rows, ota_values, pending, run) + "\n")
+    args.readme.write_text(replace_between(args.readme.read_text(), README_BEGIN, README_END, readme_table(rows, values, pending)))
+    for name in missing:
+        print(f"results: row {name} has no figure in the run")
+
+
+if __name__ == "__main__":
+    main()
