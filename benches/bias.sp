@@ -1,4 +1,5 @@
 * asclowpass bias: ptat_ref and trim_mirror at code 7, supply change, trim steps and enable off
+.include ../ip/pin_input.spice
 .include ../ip/ptat_ref.spice
 .include ../ip/trim_mirror.spice
 
@@ -22,9 +23,9 @@ rt1 t1_src trim1 1k
 rt2 t2_src trim2 1k
 rt3 t3_src trim3 1k
 
-xref vdd 0 en iref_ref ptat_ref
+xref vdd 0 eni enb iref_ref ptat_ref
 viref iref iref_ref 0
-xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix eni enb trim_mirror
 
 * one consumer copy of each master, drain held at 0.4 V
 xcota ota_d pb_ota vbench vbench sg13_lv_pmos w=1u l=20u

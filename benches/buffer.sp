@@ -1,4 +1,5 @@
 * buffer: sf_buffer gain, pole, operating point, headroom and noise into 2 pF loads
+.include ../ip/pin_input.spice
 .include ../ip/ptat_ref.spice
 .include ../ip/trim_mirror.spice
 .include ../ip/sf_buffer.spice
@@ -7,8 +8,8 @@
 
 * PB_FIX from the IP's own bias blocks, code 7; the buffer's current is sensed apart
 vidd vdd vdd_buffer 0
-xref vdd 0 en iref ptat_ref
-xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb trim_mirror
+xref vdd 0 eni enb iref ptat_ref
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb eni enb trim_mirror
 
 * inputs at the internal common mode (VCM of the pins) through 10 kOhm
 vinp sp vcm dc 0 ac 0.5

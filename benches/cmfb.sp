@@ -3,8 +3,8 @@
 .include pins.spice
 
 * bias as in the top
-xref vdd 0 en iref ptat_ref
-xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
+xref vdd 0 eni enb iref ptat_ref
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix eni enb trim_mirror
 
 * the filter's own core, each CMFB sensing its node through a 1 GH choke with a 1 uF injection
 * A 1 F injection cap put admittances 18 decades apart on the sense nodes, and at ss the AC

@@ -2,8 +2,8 @@
 .include pins.spice
 
 * bias from the IP's own blocks at the code
-xref vdd 0 en iref ptat_ref
-xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
+xref vdd 0 eni enb iref ptat_ref
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix eni enb trim_mirror
 
 * OTA as G2 to G4: inputs at the internal common mode, outputs to AC ground through 1 F
 * The 1 F parts are open at DC, so the CMFB still sets the output common mode.

@@ -1,4 +1,5 @@
 * asclowpass ota: transconductance, input capacitance, headroom and output conductance of one OTA
+.include ../ip/pin_input.spice
 .include ../ip/ptat_ref.spice
 .include ../ip/trim_mirror.spice
 .include ../ip/ota.spice
@@ -7,8 +8,8 @@
 .include pins.spice
 
 * bias from the IP's own blocks, code 7; G1's PB_IN carries 7.7% more current than PB_OTA
-xref vdd 0 en iref ptat_ref
-xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
+xref vdd 0 eni enb iref ptat_ref
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix eni enb trim_mirror
 
 * G3 case: inputs at the 0.40 V internal common mode, supply current measured on its own
 vp3 inp3 0 dc 0.4 ac 0

@@ -1,4 +1,5 @@
 * asclowpass ota_cell: transconductance and pair headroom of one OTA
+.include ../ip/pin_input.spice
 .include ../ip/ptat_ref.spice
 .include ../ip/trim_mirror.spice
 .include ../ip/ota.spice
@@ -7,8 +8,8 @@
 .include pins.spice
 
 * bias from the IP's own blocks at code 7, the G3 case of benches/ota.sp
-xref vdd 0 en iref ptat_ref
-xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
+xref vdd 0 eni enb iref ptat_ref
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix eni enb trim_mirror
 
 * inputs at the 0.40 V internal common mode
 vp inp 0 dc 0.4 ac 0

@@ -1,4 +1,5 @@
 * asclowpass trimleak: trim at code 0 against code 1, leak of the off trim units in each stage
+.include ../ip/pin_input.spice
 .include ../ip/ptat_ref.spice
 .include ../ip/trim_mirror.spice
 
@@ -19,8 +20,8 @@ rt1 t1_src trim1 1k
 rt2 t2_src trim2 1k
 rt3 t3_src trim3 1k
 
-xref vdd 0 en iref ptat_ref
-xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix trim_mirror
+xref vdd 0 eni enb iref ptat_ref
+xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix eni enb trim_mirror
 
 * consumer copy of the PB_OTA master
 xcota ota_d pb_ota vbench vbench sg13_lv_pmos w=1u l=20u

@@ -1,4 +1,5 @@
 * asclowpass: 1 kHz second-order Gm-C low-pass filter, SG13G2
+.include pin_input.spice
 .include ptat_ref.spice
 .include trim_mirror.spice
 .include ota.spice
@@ -8,8 +9,8 @@
 .subckt asclowpass VDD VSS INP INN OUTP OUTN VCM EN TRIM0 TRIM1 TRIM2 TRIM3
 
 * bias
-xref VDD VSS EN IREF ptat_ref
-xtrim VDD VSS EN IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX trim_mirror
+xref VDD VSS ENI ENB IREF ptat_ref
+xtrim VDD VSS EN IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX ENI ENB trim_mirror
 
 * integrators and buffer, each CMFB sensing its own node
 xcore VDD VSS INP INN OUTP OUTN VCM PB_OTA PB_IN PB_FIX XP XN YP YN XP XN YP YN gmc_core

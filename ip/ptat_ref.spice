@@ -1,14 +1,10 @@
 * ptat_ref: PTAT current reference with start-up and enable
-.subckt ptat_ref VDD VSS EN IREF
+.subckt ptat_ref VDD VSS ENI ENB IREF
 * IREF sinks 7.9 nA (tt, 27 C), proportional to T, out of the trim master in trim_mirror
 
-* enable inverter
-* Every gate on EN is thick oxide. A thin-oxide gate at VDD tunnels about 0.8 nA/um^2 at tt
-* and six times that at ff and 70 C, and the pin has to supply it. The hv devices have no gate
-* current, leak 0.2 pA off at ff and 70 C at 0.3/2 um, and still pass 0.4 uA at 1.08 V, ss
-* and 0 C.
-xi1p ENB EN VDD VDD sg13_hv_pmos w=0.3u l=2u      $ least hv width, l=2u for 0.2 pA off
-xi1n ENB EN VSS VSS sg13_hv_nmos w=0.3u l=2u      $ as xi1p
+* ENI and ENB come from the EN input stage in trim_mirror, and are the only enable nets here.
+* Both swing from rail to rail at any level of EN, so the PG clamp and the series switches
+* never conduct together.
 
 * PMOS pair, 16:1 in size at 4:1 in current
 * xm2 keeps its bulk at VDD, so VR = UT ln 4 (36 mV) with no slope factor. Both devices are
@@ -45,11 +41,11 @@ xmoc NOC NC NOB VSS sg13_lv_nmos w=2u ng=2 l=16u
 xe3 NC ENB D2 D2 sg13_hv_pmos w=2u l=0.4u          $ 2 mV at ss, 0 C
 xe4 N4C ENB PG PG sg13_hv_pmos w=2u l=0.4u         $ as xe3
 xeo NOC ENB IREF IREF sg13_hv_pmos w=2u l=0.4u     $ as xe3
-xc1 PG EN VDD VDD sg13_hv_pmos w=0.3u l=2u         $ clamp, 0.2 pA into PG while off
+xc1 PG ENI VDD VDD sg13_hv_pmos w=0.3u l=2u         $ clamp, 0.2 pA into PG while off
 
 * start-up
 * KICK couples to VDD through xs1 and xs3, so the MIM cap holds it low through a supply
-* ramp. xs2 lets xs1 inject only while EN is high, and xs5 pulls KICK down while EN is low,
+* ramp. xs2 lets xs1 inject only while ENB is low, and xs5 pulls KICK down while ENB is high,
 * so the core also starts when EN rises on a steady supply.
 xs1 NC KICK KS VDD sg13_lv_pmos w=0.3u l=4u         $ injects into the NMOS stack while KICK is low
 xs2 KS ENB VDD VDD sg13_lv_pmos w=0.3u l=4u

@@ -1,17 +1,23 @@
 * trim_mirror: 4-bit multiplicative trim, enable and the three bias masters
-.subckt trim_mirror VDD VSS EN IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX
+.subckt trim_mirror VDD VSS EN IREF TRIM0 TRIM1 TRIM2 TRIM3 PB_OTA PB_IN PB_FIX ENI ENB
 * IREF sources the trim master current, 7.9 nA (tt, 27 C), into ptat_ref.
 * I_B = IREF (19 + code[1:0])/20 (21 + 10 TRIM3)/(17 - 3 TRIM2) (13/11), 10.6 to 21.9 nA at tt.
 
-* enable inverter and master clamps
-* Every gate on EN and TRIMn is thick oxide (0.3/2 um, as in ptat_ref), so the pins draw no
-* tunnelling current. ENB drives only the gates of the series switches. While EN is low the
-* clamps hold every master at VDD.
-xenp ENB EN VDD VDD sg13_hv_pmos w=0.3u l=2u      $ least hv width, l=2u for 0.2 pA off
-xenn ENB EN VSS VSS sg13_hv_nmos w=0.3u l=2u      $ as xenp
-xclo PB_OTA EN VDD VDD sg13_hv_pmos w=0.3u l=2u   $ 0.2 pA into the master while off
-xcli PB_IN EN VDD VDD sg13_hv_pmos w=0.3u l=2u    $ as xclo
-xclf PB_FIX EN VDD VDD sg13_hv_pmos w=0.3u l=2u   $ as xclo
+* input stages
+* Each pin has its own Schmitt trigger, and only the stage's rail-to-rail outputs reach a gate.
+* A pin between the rails then still gives exactly one state: a trim bit's pass device and
+* pull-up are never on together, and the enable clamps never fight the running bias. ENI and
+* ENB also serve ptat_ref.
+xpen VDD VSS EN ENI ENB pin_input
+xpt0 VDD VSS TRIM0 T0 T0B pin_input
+xpt1 VDD VSS TRIM1 T1 T1B pin_input
+xpt2 VDD VSS TRIM2 T2 T2B pin_input
+xpt3 VDD VSS TRIM3 T3 T3B pin_input
+
+* master clamps, holding every master at VDD while EN is low
+xclo PB_OTA ENI VDD VDD sg13_hv_pmos w=0.3u l=2u  $ 0.2 pA into the master while off
+xcli PB_IN ENI VDD VDD sg13_hv_pmos w=0.3u l=2u   $ as xclo
+xclf PB_FIX ENI VDD VDD sg13_hv_pmos w=0.3u l=2u  $ as xclo
 
 * PMOS unit: w=0.75u l=30u, 0.4 nA in the master
 * Every trimmed array sums through a cascode on PB_FIX, which holds the unit drains 0.15 V
@@ -35,30 +41,22 @@ xb3 UD2 G3 VDD VDD sg13_lv_pmos w=7.5u ng=10 l=30u
 xcs2 SUM2 PB_FIX UD2 VDD sg13_lv_pmos w=8u l=2u
 
 * bit switches
-* TRIMn high ties Gn to its stage's diode, low pulls Gn to VDD. Pass and pull-up devices are
-* equal, so one off leak reaches the diode for each bit whatever the code. They are hv as well,
-* so the pass gates can swing to VSS without tunnelling out of the diode. Each pass device has
-* its n-well on Gn, which is the higher side when it is off and its source when it is on. With
-* the well on VDD the body effect cut its conductance 40 times at ss and 0 C, and the operating
+* Tn high ties Gn to its stage's diode, low pulls Gn to VDD. Pass and pull-up devices are
+* equal, so one off leak reaches the diode for each bit whatever the code. They are hv, so the
+* pass gates can swing to VSS without tunnelling out of the diode. Each pass device has its
+* n-well on Gn, which is the higher side when it is off and its source when it is on. With the
+* well on VDD the body effect cut its conductance 40 times at ss and 0 C, and the operating
 * point of the bias bench fell into a dead trim at 7 of the 16 codes there.
-xi0p T0N TRIM0 VDD VDD sg13_hv_pmos w=0.3u l=2u   $ inverters as xenp
-xi0n T0N TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=2u
-xp0 G0 T0N IREF G0 sg13_hv_pmos w=0.3u l=2u       $ 0.2 pA off, 0.05% of a unit
-xr0 G0 TRIM0 VDD VDD sg13_hv_pmos w=0.3u l=2u     $ equal to xp0
-xi1p T1N TRIM1 VDD VDD sg13_hv_pmos w=0.3u l=2u
-xi1n T1N TRIM1 VSS VSS sg13_hv_nmos w=0.3u l=2u
-xp1 G1 T1N IREF G1 sg13_hv_pmos w=0.3u l=2u
-xr1 G1 TRIM1 VDD VDD sg13_hv_pmos w=0.3u l=2u
+xp0 G0 T0B IREF G0 sg13_hv_pmos w=0.3u l=2u       $ 0.2 pA off, 0.05% of a unit
+xr0 G0 T0 VDD VDD sg13_hv_pmos w=0.3u l=2u        $ equal to xp0
+xp1 G1 T1B IREF G1 sg13_hv_pmos w=0.3u l=2u
+xr1 G1 T1 VDD VDD sg13_hv_pmos w=0.3u l=2u
 * TRIM2's units sit in the diode and must be on while TRIM2 is low, so the pass gate takes
-* TRIM2 and the pull-up its inverse.
-xi2p T2N TRIM2 VDD VDD sg13_hv_pmos w=0.3u l=2u
-xi2n T2N TRIM2 VSS VSS sg13_hv_nmos w=0.3u l=2u
-xp2 G2 TRIM2 PD2 G2 sg13_hv_pmos w=0.3u l=2u
-xr2 G2 T2N VDD VDD sg13_hv_pmos w=0.3u l=2u
-xi3p T3N TRIM3 VDD VDD sg13_hv_pmos w=0.3u l=2u
-xi3n T3N TRIM3 VSS VSS sg13_hv_nmos w=0.3u l=2u
-xp3 G3 T3N PD2 G3 sg13_hv_pmos w=0.3u l=2u
-xr3 G3 TRIM3 VDD VDD sg13_hv_pmos w=0.3u l=2u
+* T2 and the pull-up T2B.
+xp2 G2 T2 PD2 G2 sg13_hv_pmos w=0.3u l=2u
+xr2 G2 T2B VDD VDD sg13_hv_pmos w=0.3u l=2u
+xp3 G3 T3B PD2 G3 sg13_hv_pmos w=0.3u l=2u
+xr3 G3 T3 VDD VDD sg13_hv_pmos w=0.3u l=2u
 
 * NMOS finger: bottom w=0.15u l=120u, middle w=0.5u l=20u, top w=0.15u l=6u, 1.15 nA
 * lv NMOS has gds/ID of 0.3 to 0.45 /V at every length, so each leg is a stack of three.
