@@ -3,16 +3,16 @@
 
 * Schmitt trigger
 * Every device is thick oxide, so the pin draws no gate current. At ss and 0 C VDD lies below
-* the sum of the two hv thresholds, so the stage switches in weak inversion there, and the
-* sizes were set at ss (V_IH 0.63 VDD, V_IL 0.35 VDD) with ff (0.52 and 0.47 VDD) left near
-* the middle. Long inputs hold the stage's own current to 39 nA at ff and 70 C with the pin
-* parked just above V_IL.
-xn1 NX IN VSS VSS sg13_hv_nmos w=0.3u l=6u       $ W/L 1/20, sets V_IH
-xn2 S IN NX VSS sg13_hv_nmos w=0.3u l=6u         $ as xn1
-xnf VDD S NX VSS sg13_hv_nmos w=0.3u l=80u       $ feedback, 13 times weaker than xn1
-xp1 PX IN VDD VDD sg13_hv_pmos w=0.3u l=2.4u     $ W/L 1/8, sets V_IL
-xp2 S IN PX VDD sg13_hv_pmos w=0.3u l=2.4u       $ as xp1
-xpf VSS S PX VDD sg13_hv_pmos w=0.3u l=80u       $ feedback, 33 times weaker than xp1
+* the sum of the two hv thresholds and the stage switches in weak inversion, so it is slow
+* there, and a ramp of a volt a millisecond already shifts its thresholds. We read them from DC sweeps.
+* Long inputs keep the stage's own current under 15 nA at ff and 70 C with the pin parked just
+* above V_IL, where the rest of the IP is on.
+xn1 NX IN VSS VSS sg13_hv_nmos w=0.3u l=20u      $ W/L 1/67, sets V_IH
+xn2 S IN NX VSS sg13_hv_nmos w=0.3u l=20u        $ as xn1
+xnf VDD S NX VSS sg13_hv_nmos w=0.3u l=120u      $ feedback, 6 times weaker than xn1
+xp1 PX IN VDD VDD sg13_hv_pmos w=0.3u l=8u       $ W/L 1/27, stronger than xn1 for hv PMOS
+xp2 S IN PX VDD sg13_hv_pmos w=0.3u l=8u         $ as xp1
+xpf VSS S PX VDD sg13_hv_pmos w=0.3u l=120u      $ feedback, 15 times weaker than xp1
 
 * output inverters
 * S stays at a rail for any pin level outside the switching instant, so these draw no
