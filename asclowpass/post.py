@@ -27,6 +27,20 @@ SAMPLE_AFTER_OPEN = 100e-9
 HOLD = ("v(holdp)", "v(holdn)")
 Y = ("v(xdut.yp)", "v(xdut.yn)")
 
+# inputs bench: the last part of each EN step is judged, EN steps that must give one state,
+# and the TRIM pin levels (percent of VDD) with the rail each must equal
+EN_JUDGED = 1e-3
+EN_STEP_MOVES = 1e-3
+EN_LEVELS_AT_LEAST = 12
+EN_ON_SHARE = 0.7
+EN_OFF_SHARE = 0.3
+SHARE_TOLERANCE = 0.005
+TRIM_PINS = 4
+TRIM_RAILS = {30: 0, 70: 100}
+TRIM_HALF = 50
+TRIM_RAIL_STEP_AT_LEAST = 0.01
+STAGE = ("v(stage_in)", "v(stage_out)")
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -244,9 +258,111 @@ def sampling(folder):
     say("cm_error_mv", 1e3 * max(worst_common))
 
 
+def en_steps(time, en, vdd):
+    """(share of VDD, first index, last index) of each level that EN holds for EN_JUDGED or longer."""
+    moving = np.abs(np.diff(en)) > EN_STEP_MOVES * vdd
+    edges = np.concatenate([[0], np.nonzero(moving)[0] + 1, [len(en)]])
+    steps = []
+    for first, stop in zip(edges[:-1], edges[1:]):
+        if stop - first < 2 or time[stop - 1] - time[first] < EN_JUDGED:
+            continue
+        steps.append((float(np.median(en[first:stop])) / vdd, first, stop - 1))
+    return steps
+
+
+def en_levels(folder):
+    table = measure.read_table(folder / "inputs_en.dat")
+    missing = [name for name in ("time", "v(en)", "v(vdd)", SUPPLY, *INPUTS.values()) if name not in table]
+    if missing:
+        raise ValueError(f"inputs_en.dat has no column {', '.join(missing)}")
+    time = table["time"]
+    vdd = float(np.max(table["v(vdd)"]))
+    if vdd <= 0:
+        raise ValueError("inputs_en.dat: VDD never rises")
+
+    # Sources report the current into their positive node, so a pin draws minus that. As in the
+    # enable figures, the input pins add by magnitude.
+    supply = -table[SUPPLY]
+    pins = [-table[column] for column in INPUTS.values()]
+    steps = en_steps(time, table["v(en)"], vdd)
+    if len({round(share, 3) for share, _, _ in steps}) < EN_LEVELS_AT_LEAST:
+        raise ValueError(f"EN holds fewer than {EN_LEVELS_AT_LEAST} different levels")
+
+    mean_drawn, peak_drawn = [], []
+    for share, first, last in steps:
+        inside = (time >= time[last] - EN_JUDGED) & (time <= time[last])
+        span = time[inside][-1] - time[inside][0]
+        average = lambda values: np.trapezoid(values[inside], time[inside]) / span
+        mean_drawn.append(average(supply) + sum(abs(average(values)) for values in pins))
+        peak_drawn.append(np.max(supply[inside] + sum(np.abs(values[inside]) for values in pins)))
+
+    top = [index for index, (share, _, _) in enumerate(steps) if share > 1 - SHARE_TOLERANCE]
+    if len(top) != 1:
+        raise ValueError("EN must reach VDD in exactly one step")
+    idd_on = mean_drawn[top[0]]
+    say("en_idd_on_na", 1e9 * idd_on)
+    for index, (share, _, _) in enumerate(steps):
+        way = "up" if index <= top[0] else "down"
+        say(f"en_{way}_{round(100 * share)}_na", 1e9 * mean_drawn[index])
+    say("en_idd_excess_pct", 100 * (max(peak_drawn) / idd_on - 1))
+
+    # EN at 0.7 and 0.3 VDD, reached from below and from above
+    for name, share_wanted in (("on", EN_ON_SHARE), ("off", EN_OFF_SHARE)):
+        found = [index for index, (share, _, _) in enumerate(steps) if abs(share - share_wanted) < SHARE_TOLERANCE]
+        if not any(index < top[0] for index in found) or not any(index > top[0] for index in found):
+            raise ValueError(f"EN must stand at {share_wanted:g} VDD on the way up and on the way down")
+        if name == "on":
+            say("en_on_error_pct", 100 * max(abs(mean_drawn[index] / idd_on - 1) for index in found))
+        else:
+            say("en_off_na", 1e9 * max(mean_drawn[index] for index in found))
+
+
+def stage_threshold(path, rising):
+    table = measure.read_table(path)
+    missing = [name for name in STAGE if name not in table]
+    if missing:
+        raise ValueError(f"{path.name} has no column {', '.join(missing)}")
+    vin, vout = table[STAGE[0]], table[STAGE[1]]
+    if rising != (vin[-1] > vin[0]):
+        raise ValueError(f"{path.name}: the sweep runs the wrong way")
+    vdd = max(vin[0], vin[-1])
+    high = vout > vdd / 2
+    switches = np.nonzero(high[:-1] != high[1:])[0]
+    if switches.size != 1 or high[-1] != rising:
+        raise ValueError(f"{path.name}: the stage output must follow the input and switch exactly once")
+    index = switches[0]
+    fraction = (vdd / 2 - vout[index]) / (vout[index + 1] - vout[index])
+    return vin[index] + fraction * (vin[index + 1] - vin[index]), vdd
+
+
+def inputs(folder):
+    # TRIM pins between the rails against the rail each stands for
+    errors = []
+    for pin in range(TRIM_PINS):
+        cutoff = {percent: response_f3db(folder / f"inputs_trim{pin}_{percent}.dat")
+                  for percent in (*TRIM_RAILS, *TRIM_RAILS.values(), TRIM_HALF)}
+        if abs(cutoff[100] / cutoff[0] - 1) < TRIM_RAIL_STEP_AT_LEAST:
+            raise ValueError(f"TRIM{pin} at VDD and at VSS give the same f_-3dB")
+        for percent in sorted(cutoff):
+            say(f"trim{pin}_{percent}_hz", cutoff[percent])
+        errors += [abs(cutoff[percent] / cutoff[rail] - 1) for percent, rail in TRIM_RAILS.items()]
+    say("trim_level_error_pct", 100 * max(errors))
+
+    # the stage alone, swept up and down
+    vih, vdd = stage_threshold(folder / "inputs_stage_up.dat", rising=True)
+    vil, _ = stage_threshold(folder / "inputs_stage_down.dat", rising=False)
+    say("vih_v", vih)
+    say("vil_v", vil)
+    say("vih_share", vih / vdd)
+    say("vil_share", vil / vdd)
+    say("hysteresis_mv", 1e3 * (vih - vil))
+
+    en_levels(folder)
+
+
 def main(argv):
     figures = {"lowpass": lowpass, "trim": trim, "thd": thd, "startup": startup, "enable": enable,
-               "sampling": sampling, "psrr": psrr}
+               "sampling": sampling, "psrr": psrr, "inputs": inputs}
     if len(argv) != 1 or argv[0] not in figures:
         raise SystemExit(f"usage: python3 -m asclowpass.post {{{','.join(figures)}}}")
     try:

@@ -22,10 +22,12 @@ rvcm vcm_src vcm 10k
 * enable and trim as CMOS levels, 1 us edges through 1 kOhm, EN low from toff to ton
 ven en_src 0 dc {vdd} pwl(0 0 {ten} 0 {ten+1u} {vdd} {toff} {vdd} {toff+1u} 0 {ton} 0 {ton+1u} {vdd})
 ren en_src en 1k
-vt0 t0_src 0 dc {b0*vdd} pwl(0 0 {tramp} {b0*vdd})
-vt1 t1_src 0 dc {b1*vdd} pwl(0 0 {tramp} {b1*vdd})
-vt2 t2_src 0 dc {b2*vdd} pwl(0 0 {tramp} {b2*vdd})
-vt3 t3_src 0 dc {b3*vdd} pwl(0 0 {tramp} {b3*vdd})
+* Each TRIM pin's level is a share of VDD that follows the code, unless a bench sets it.
+.param level0={b0} level1={b1} level2={b2} level3={b3}
+vt0 t0_src 0 dc {level0*vdd} pwl(0 0 {tramp} {level0*vdd})
+vt1 t1_src 0 dc {level1*vdd} pwl(0 0 {tramp} {level1*vdd})
+vt2 t2_src 0 dc {level2*vdd} pwl(0 0 {tramp} {level2*vdd})
+vt3 t3_src 0 dc {level3*vdd} pwl(0 0 {tramp} {level3*vdd})
 rt0 t0_src trim0 1k
 rt1 t1_src trim1 1k
 rt2 t2_src trim2 1k
