@@ -39,7 +39,7 @@ TRIM_PINS = 4
 TRIM_RAILS = {30: 0, 70: 100}
 TRIM_HALF = 50
 TRIM_RAIL_STEP_AT_LEAST = 0.01
-STAGE = ("v(stage_in)", "v(stage_out)")
+STAGE = ("v(in)", "v(out)", "idd")
 
 
 def run_folder():
@@ -317,7 +317,8 @@ def en_levels(folder):
             say("en_off_na", 1e9 * max(mean_drawn[index] for index in found))
 
 
-def stage_threshold(path, rising):
+def stage_sweep(path, rising):
+    """The input at which the stage's output crosses VDD/2, VDD, and the sweep's table."""
     table = measure.read_table(path)
     missing = [name for name in STAGE if name not in table]
     if missing:
@@ -332,7 +333,23 @@ def stage_threshold(path, rising):
         raise ValueError(f"{path.name}: the stage output must follow the input and switch exactly once")
     index = switches[0]
     fraction = (vdd / 2 - vout[index]) / (vout[index + 1] - vout[index])
-    return vin[index] + fraction * (vin[index + 1] - vin[index]), vdd
+    return vin[index] + fraction * (vin[index + 1] - vin[index]), vdd, table
+
+
+def pin_input(folder):
+    vih, vdd, up = stage_sweep(folder / "pin_input_up.dat", rising=True)
+    vil, _, down = stage_sweep(folder / "pin_input_down.dat", rising=False)
+    say("vih_v", vih)
+    say("vil_v", vil)
+    say("vih_share", vih / vdd)
+    say("vil_share", vil / vdd)
+    say("hysteresis_mv", 1e3 * (vih - vil))
+
+    # the stage's own current with the output high (the IP on) and low, over both sweeps
+    out = np.concatenate([up[STAGE[1]], down[STAGE[1]]])
+    idd = np.concatenate([up[STAGE[2]], down[STAGE[2]]])
+    say("idd_high_max_na", 1e9 * np.max(idd[out > vdd / 2]))
+    say("idd_low_max_na", 1e9 * np.max(idd[out <= vdd / 2]))
 
 
 def inputs(folder):
@@ -348,21 +365,13 @@ def inputs(folder):
         errors += [abs(cutoff[percent] / cutoff[rail] - 1) for percent, rail in TRIM_RAILS.items()]
     say("trim_level_error_pct", 100 * max(errors))
 
-    # the stage alone, swept up and down
-    vih, vdd = stage_threshold(folder / "inputs_stage_up.dat", rising=True)
-    vil, _ = stage_threshold(folder / "inputs_stage_down.dat", rising=False)
-    say("vih_v", vih)
-    say("vil_v", vil)
-    say("vih_share", vih / vdd)
-    say("vil_share", vil / vdd)
-    say("hysteresis_mv", 1e3 * (vih - vil))
-
     en_levels(folder)
 
 
 def main(argv):
     figures = {"lowpass": lowpass, "trim": trim, "thd": thd, "startup": startup, "enable": enable,
-               "sampling": sampling, "psrr": psrr, "inputs": inputs}
+               "sampling": sampling, "psrr": psrr, "inputs": inputs,
+               "pin_input": pin_input}
     if len(argv) != 1 or argv[0] not in figures:
         raise SystemExit(f"usage: python3 -m asclowpass.post {{{','.join(figures)}}}")
     try:

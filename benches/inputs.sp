@@ -1,4 +1,4 @@
-* asclowpass inputs: EN and the TRIM pins between the rails, and the input stage's thresholds
+* asclowpass inputs: EN and the TRIM pins between the rails
 .include ../ip/asclowpass.spice
 .include fixture.spice
 .param tramp=1m
@@ -6,12 +6,7 @@
 vp inp_src mid dc 0 ac 0.5
 vn inn_src mid dc 0 ac -0.5
 
-* one input stage on its own supply, for V_IL and V_IH
-vstage stage_vdd 0 {vdd}
-vstage_in stage_in 0 0
-xstage stage_vdd 0 stage_in stage_out stage_outb pin_input
-
-.save v(outp) v(outn) v(en) v(vdd) i(vsup) i(ven) i(vt0) i(vt1) i(vt2) i(vt3) v(stage_in) v(stage_out)
+.save v(outp) v(outn) v(en) v(vdd) i(vsup) i(ven) i(vt0) i(vt1) i(vt2) i(vt3)
 
 .control
 set wr_vecnames
@@ -51,15 +46,6 @@ alterparam level1 = $bit1
 alterparam level2 = $bit2
 alterparam level3 = $bit3
 reset
-
-* input stage alone, DC sweeps up and down
-* Each point starts from the one before, so the sweep stays on its branch of the hysteresis.
-let stage_step = $vdd_corner/500
-dc vstage_in 0 $vdd_corner $&stage_step
-wrdata inputs_stage_up.dat v(stage_in) v(stage_out)
-let stage_step_down = -$vdd_corner/500
-dc vstage_in $vdd_corner 0 $&stage_step_down
-wrdata inputs_stage_down.dat v(stage_in) v(stage_out)
 
 * EN in steps, transient
 * EN stays low through the supply ramp, then climbs from VSS to VDD and back down in steps,

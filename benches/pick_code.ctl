@@ -8,6 +8,13 @@ op
 let vdd_op = v(vdd)
 set vdd_corner = "$&vdd_op"
 
+* An operating point that fails falls back to a transient one, which reports the supply ramp's
+* start (0 V). Stop there rather than run the rest of the bench without a supply.
+if vdd_op < 0.5
+  echo "error: the corner's operating point did not converge, VDD reads $vdd_corner V"
+  quit 1
+end
+
 alterparam vdd = 1.2
 
 * a fixed code from 0 to 15 skips the search

@@ -319,3 +319,207 @@ def test_sampling_refuses_garbled_file(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="not a number"):
         post.sampling(tmp_path)
+
+
+# inputs post step
+EN_SHARES = (0, 0.1, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.9, 1,
+             0.9, 0.8, 0.7, 0.65, 0.6, 0.55, 0.5, 0.45, 0.4, 0.35, 0.3, 0.2, 0.1, 0)
+
+
+def write_en_steps(folder, drawn, shares=EN_SHARES, en_pin=None, drop=None, vdd=1.2):
+    # drawn(index, share): supply current at each 2 ms step; en_pin: current drawn from EN
+    time, en, supply = [], [], []
+    for index, share in enumerate(shares):
+        step = 2e-3 * index + np.linspace(10e-6, 2e-3, 100)
+        time.append(step)
+        en.append(share * vdd + 0 * step)
+        supply.append(drawn(index, share) + 0 * step)
+    time, en, supply = np.concatenate(time), np.concatenate(en), np.concatenate(supply)
+    names = ["i(ven)", "i(vt0)", "i(vt1)", "i(vt2)", "i(vt3)"]
+    pins = [-(en_pin or 0.0) + 0 * time] + [0 * time] * 4
+    header = ["time", "v(en)", "v(vdd)", "i(vsup)", *names]
+    columns = [time, en, vdd + 0 * time, -supply, *pins]
+    if drop:
+        index = header.index(drop)
+        del header[index], columns[index]
+    np.savetxt(folder / "inputs_en.dat", np.column_stack(columns), header=" ".join(header), comments="")
+
+
+def en_figures(folder, capsys, drawn, **options):
+    write_en_steps(folder, drawn, **options)
+    post.en_levels(folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def switched(on=400e-9, off=2e-9, extra=None):
+    # on from 0.6 VDD up, off again below 0.45 VDD on the way down; extra: {step index: current}
+    extra = extra or {}
+
+    def drawn(index, share):
+        if index in extra:
+            return extra[index]
+        going_up = index <= EN_SHARES.index(1)
+        return on if share >= (0.6 if going_up else 0.45) else off
+    return drawn
+
+
+def test_en_levels_figures(tmp_path, capsys):
+    # 430 nA at 0.5 VDD on the way down is 7.5% over EN at VDD
+    figures = en_figures(tmp_path, capsys, switched(extra={EN_SHARES.index(1) + 7: 430e-9}))
+    assert figures["en_idd_on_na"] == pytest.approx(400, rel=1e-6)
+    assert figures["en_down_50_na"] == pytest.approx(430, rel=1e-6)
+    assert figures["en_up_50_na"] == pytest.approx(2, rel=1e-6)
+    assert figures["en_idd_excess_pct"] == pytest.approx(7.5, rel=1e-6)
+    assert figures["en_on_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["en_off_na"] == pytest.approx(2, rel=1e-6)
+
+
+@pytest.mark.parametrize("up, down", [(3e-9, 5e-9), (5e-9, 3e-9)])
+def test_en_levels_off_takes_the_worse_way(tmp_path, capsys, up, down):
+    extra = {EN_SHARES.index(0.3): up, len(EN_SHARES) - 1 - EN_SHARES[::-1].index(0.3): down}
+    figures = en_figures(tmp_path, capsys, switched(extra=extra))
+    assert figures["en_off_na"] == pytest.approx(5, rel=1e-6)
+
+
+@pytest.mark.parametrize("up, down", [(396e-9, 404e-9), (408e-9, 398e-9)])
+def test_en_levels_on_takes_the_worse_way(tmp_path, capsys, up, down):
+    extra = {EN_SHARES.index(0.7): up, len(EN_SHARES) - 1 - EN_SHARES[::-1].index(0.7): down}
+    figures = en_figures(tmp_path, capsys, switched(extra=extra))
+    assert figures["en_on_error_pct"] == pytest.approx(max(abs(up / 400e-9 - 1), abs(down / 400e-9 - 1)) * 100,
+                                                       rel=1e-6)
+
+
+def test_en_levels_count_the_pin_by_magnitude(tmp_path, capsys):
+    # EN returning 1.5 nA adds to the 2 nA from VDD
+    figures = en_figures(tmp_path, capsys, switched(), en_pin=-1.5e-9)
+    assert figures["en_off_na"] == pytest.approx(3.5, rel=1e-6)
+
+
+def test_en_levels_see_an_oscillation(tmp_path, capsys):
+    # a step whose mean is fine but whose last millisecond swings to twice the on current
+    write_en_steps(tmp_path, switched())
+    table = np.loadtxt(tmp_path / "inputs_en.dat", skiprows=1)
+    step = EN_SHARES.index(1) + 6
+    rows = np.nonzero((table[:, 0] > 2e-3 * step + 1.5e-3) & (table[:, 0] < 2e-3 * (step + 1)))[0]
+    table[rows[::2], 3] = -800e-9
+    header = (tmp_path / "inputs_en.dat").read_text().splitlines()[0]
+    np.savetxt(tmp_path / "inputs_en.dat", table, header=header, comments="")
+    post.en_levels(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["en_idd_excess_pct"]) == pytest.approx(100, rel=1e-6)
+
+
+@pytest.mark.parametrize("shares, message", [
+    (EN_SHARES[:15] + (0.5, 0.3, 0), "on the way up and on the way down"),
+    ((0, 0.3, 0.7, 1, 0.7, 0.3, 0), "fewer than 12"),
+    (EN_SHARES[:16] + (1,) + EN_SHARES[15:], "exactly one step"),
+])
+def test_en_levels_refuse_a_bad_staircase(tmp_path, shares, message):
+    write_en_steps(tmp_path, lambda index, share: 1e-9, shares=shares)
+    with pytest.raises(ValueError, match=message):
+        post.en_levels(tmp_path)
+
+
+def test_en_levels_refuse_a_missing_pin(tmp_path):
+    write_en_steps(tmp_path, switched(), drop="i(vt3)")
+    with pytest.raises(ValueError, match="i\\(vt3\\)"):
+        post.en_levels(tmp_path)
+
+
+def write_stage(folder, name, vin, threshold, rising=True, idd=lambda vin, vout: 0 * vin):
+    vout = 0.6 * (1 + np.tanh((vin - threshold) / 4e-3))
+    if not rising:
+        vin, vout = vin[::-1], vout[::-1]
+    rows = np.column_stack([vin, vin, vout, idd(vin, vout)])
+    np.savetxt(folder / name, rows, header="v-sweep v(in) v(out) idd", comments="")
+
+
+def test_pin_input_figures(tmp_path, capsys):
+    # 12 nA at most while the output is high, 30 nA while it is low
+    def idd(vin, vout):
+        return np.where(vout > 0.6, 12e-9, 30e-9) * np.exp(-((vin - 0.6) / 0.1) ** 2)
+    vin = np.linspace(0, 1.2, 601)
+    write_stage(tmp_path, "pin_input_up.dat", vin, 0.70, idd=idd)
+    write_stage(tmp_path, "pin_input_down.dat", vin, 0.52, rising=False, idd=idd)
+    post.pin_input(tmp_path)
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["vih_v"] == pytest.approx(0.70, abs=1e-4)
+    assert figures["vil_v"] == pytest.approx(0.52, abs=1e-4)
+    assert figures["vil_share"] == pytest.approx(0.52 / 1.2, abs=1e-4)
+    assert figures["hysteresis_mv"] == pytest.approx(180, abs=0.2)
+    assert figures["idd_high_max_na"] == pytest.approx(12, rel=1e-3)
+    assert figures["idd_low_max_na"] == pytest.approx(30, rel=1e-3)
+
+
+def test_stage_refuses_a_sweep_the_wrong_way(tmp_path):
+    write_stage(tmp_path, "up.dat", np.linspace(0, 1.2, 601), 0.70)
+    with pytest.raises(ValueError, match="wrong way"):
+        post.stage_sweep(tmp_path / "up.dat", rising=False)
+
+
+def test_stage_refuses_an_output_that_never_switches(tmp_path):
+    write_stage(tmp_path, "up.dat", np.linspace(0, 1.2, 601), 1.5)
+    with pytest.raises(ValueError, match="switch exactly once"):
+        post.stage_sweep(tmp_path / "up.dat", rising=True)
+
+
+def test_stage_refuses_a_missing_current(tmp_path):
+    write_stage(tmp_path, "up.dat", np.linspace(0, 1.2, 601), 0.70)
+    text = (tmp_path / "up.dat").read_text().replace(" idd", " iother")
+    (tmp_path / "up.dat").write_text(text)
+    with pytest.raises(ValueError, match="idd"):
+        post.stage_sweep(tmp_path / "up.dat", rising=True)
+
+
+def write_response(path, f3db):
+    # a second-order Butterworth response, whose -3 dB point is f3db
+    freq = np.logspace(1, 5, 161)
+    response = 1 / (1 - (freq / f3db) ** 2 + 1j * np.sqrt(2) * freq / f3db)
+    np.savetxt(path, np.column_stack([freq, response.real, response.imag]),
+               header="frequency v(outp,outn) v(outp,outn)", comments="")
+
+
+def write_inputs(folder, cutoff):
+    # cutoff(pin, percent): f_-3dB of that case
+    for pin in range(4):
+        for percent in (0, 30, 50, 70, 100):
+            write_response(folder / f"inputs_trim{pin}_{percent}.dat", cutoff(pin, percent))
+    write_en_steps(folder, switched())
+
+
+def inputs_figures(folder, capsys):
+    post.inputs(folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def rail_cutoff(pin, percent):
+    low, high = 900.0 + 10 * pin, 1000.0 + 10 * pin
+    return {0: low, 30: low, 50: high, 70: high, 100: high}[percent]
+
+
+def test_inputs_figures(tmp_path, capsys):
+    # TRIM2 at 0.7 VDD 1% above its rail, TRIM1 at 0.3 VDD 0.4% below
+    def cutoff(pin, percent):
+        return rail_cutoff(pin, percent) * {(2, 70): 1.01, (1, 30): 0.996}.get((pin, percent), 1)
+    write_inputs(tmp_path, cutoff)
+    figures = inputs_figures(tmp_path, capsys)
+    assert figures["trim2_70_hz"] == pytest.approx(1030.2, rel=1e-3)
+    assert figures["trim0_50_hz"] == pytest.approx(1000, rel=1e-3)
+    assert figures["trim_level_error_pct"] == pytest.approx(1.0, rel=0.02)
+    assert figures["en_off_na"] == pytest.approx(2, rel=1e-6)
+
+
+def test_inputs_refuse_a_pin_that_does_nothing(tmp_path):
+    write_inputs(tmp_path, lambda pin, percent: 1000.0)
+    with pytest.raises(ValueError, match="same f_-3dB"):
+        post.inputs(tmp_path)
+
+
+def test_inputs_refuse_a_missing_case(tmp_path):
+    write_inputs(tmp_path, rail_cutoff)
+    (tmp_path / "inputs_trim3_30.dat").unlink()
+    with pytest.raises(ValueError, match="no such file"):
+        post.inputs(tmp_path)
