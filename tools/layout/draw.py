@@ -169,8 +169,11 @@ class Mos:
 class Channel:
     """Horizontal Metal2 tracks between two rows, one a net, reached by vias.
 
-    The two nets of each pair in pairs get tracks of the same extent, so that a differential
-    pair of nets carries the same track capacitance whatever its devices' places.
+    Every track spans the channel, so that the two nets of a differential pair carry the same
+    track capacitance whatever their devices' places, and the stubs of the two nets of each pair
+    in pairs run equally deep into the channel. A net named
+    again further up the list is a shield: a track over the channel's whole extent, joined by
+    vias wherever a Metal1 line of its own net crosses it.
     """
 
     def __init__(self, sheet, bottom, names, pairs=()):
@@ -184,22 +187,27 @@ class Channel:
     def y(self, net):
         return self.bottom + CHANNEL_MARGIN + self.names.index(net) * TRACK_PITCH
 
+    def shields(self):
+        return [(net, self.bottom + CHANNEL_MARGIN + index * TRACK_PITCH)
+                for index, net in enumerate(self.names) if self.names.index(net) != index]
+
     def stub(self, net, xc, y_from):
-        """M1 from a terminal straight up or down to the net's track."""
+        """M1 from a terminal straight up or down to the net's track, and on to its farthest shield."""
         y_track = self.y(net)
+        tracks = [y_track] + [y for name, y in self.shields() if name == net]
+        # a stub runs as deep as its partner's, so both cross the same tracks
+        for pair in self.pairs:
+            if net in pair:
+                tracks += [self.y(name) for name in pair]
         if y_track > y_from:
-            self.sheet.vertical(net, xc, y_from, y_track + VIA_REACH)
+            self.sheet.vertical(net, xc, y_from, max(tracks) + VIA_REACH)
         else:
-            self.sheet.vertical(net, xc, y_track - VIA_REACH, y_from)
+            self.sheet.vertical(net, xc, min(tracks) - VIA_REACH, y_from)
         self.sheet.via(xc, y_track)
         self.reach[net].append(xc)
 
     def extent(self, net):
-        nets = [net]
-        for pair in self.pairs:
-            if net in pair:
-                nets = list(pair)
-        points = [x for name in nets for x in self.reach[name]]
+        points = [x for xs in self.reach.values() for x in xs]
         return min(points) - 0.2, max(points) + 0.2
 
     def finish(self):
@@ -209,6 +217,20 @@ class Channel:
             y = self.y(net)
             x0, x1 = self.extent(net)
             self.sheet.box(METAL2, x0, y - M2_WIDTH / 2, x1, y + M2_WIDTH / 2, net=net)
+
+        spans = [self.extent(net) for net in self.reach]
+        low, high = min(span[0] for span in spans), max(span[1] for span in spans)
+        for net, y in self.shields():
+            self.sheet.box(METAL2, low, y - M2_WIDTH / 2, high, y + M2_WIDTH / 2, net=net)
+            crossings = sorted({(x0 + x1) / 2 for layer, name, x0, y0, x1, y1 in self.sheet.metal
+                                if layer == METAL1 and name == net and abs(x1 - x0 - M1_WIDTH) < 1e-6
+                                and y0 <= y - VIA_REACH and y1 >= y + VIA_REACH
+                                and low + 0.2 <= (x0 + x1) / 2 <= high - 0.2})
+            if len(crossings) < 2:
+                raise SystemExit(f"{self.sheet.name}: {net} shield at y={y:.2f} meets {len(crossings)} "
+                                 f"Metal1 line of its net")
+            for xc in crossings:
+                self.sheet.via(xc, y)
 
     def label(self, net, port=True):
         """A label on the track, as near the cell's centre line as the track allows."""

@@ -21,10 +21,10 @@ LONG_NETS = {"q3a": ("D1", "M1"), "q4a": ("D2", "M2"), "q5a": ("C1", "M1"), "q6a
 
 # PMOS sources: every device has one part left of the centre tap and its mirror image right of it.
 # A series composite (q7, q8, q11, q12) puts its supply-side device on the left.
-SOURCES = [("q7a", 0.5, 50, "VDD", "LS1", "PB"), ("q8a", 0.5, 50, "VDD", "LS2", "PB"),
-           ("q9", 1.4, 54, "OUTP", "VDD", "PB"), ("q10", 1.4, 54, "OUTN", "VDD", "PB"),
-           ("q11a", 0.15, 40, "VDD", "ST1", "CMC"), ("q12a", 0.15, 40, "VDD", "ST2", "CMC"),
-           ("tail", 1, 20, "S", "VDD", "PB")]
+SOURCES = [("q11a", 0.15, 40, "VDD", "ST1", "CMC"), ("q9", 1.4, 54, "OUTP", "VDD", "PB"),
+           ("q7a", 0.5, 50, "VDD", "LS1", "PB"), ("tail", 1, 20, "S", "VDD", "PB"),
+           ("q8a", 0.5, 50, "VDD", "LS2", "PB"), ("q10", 1.4, 54, "OUTN", "VDD", "PB"),
+           ("q12a", 0.15, 40, "VDD", "ST2", "CMC")]
 PARTNER = {"q7a": ("q7b", "M1", "LS1"), "q8a": ("q8b", "M2", "LS2"),
            "q11a": ("q11b", "OUTP", "ST1"), "q12a": ("q12b", "OUTN", "ST2")}
 
@@ -36,13 +36,15 @@ def draw():
     long_items = [("tie_l", TIE), 1.1, ("dum_l", 0.5), 1.0]
     for index, name in enumerate(LONG_ORDER):
         long_items += [(f"{name}_{index}", 0.5), 1.0]
+        if index == len(LONG_ORDER) // 2 - 1:
+            long_items += [("dum_c", 0.5), 1.0]
     long_items += [("dum_r", 0.5), 1.1, ("tie_r", TIE)]
     n1 = centred(long_items)
 
     # output upper devices as 8 um fingers ABBA about a centre tie, level shifters ABBA at the sides
     n2 = centred([("tie_l", TIE), 1.1, ("dum_1", 1), 1.2, ("q3b_1", 0.5), 1.4, ("q4b_1", 0.5), 1.2, ("dum_2", 1),
-                  1.1, ("tie_1", TIE), 1.1, ("dum_3", 1), 1.2, ("q5b_1", 8), 1.2, ("q6b_1", 8), 1.1,
-                  ("tie_c", TIE), 1.1, ("q6b_2", 8), 1.2, ("q5b_2", 8), 1.2, ("dum_4", 1), 1.1, ("tie_2", TIE),
+                  1.1, ("tie_1", TIE), 1.1, ("q5b_1", 8), 1.2, ("q6b_1", 8), 1.1,
+                  ("tie_c", TIE), 1.1, ("q6b_2", 8), 1.2, ("q5b_2", 8), 1.1, ("tie_2", TIE),
                   1.1, ("dum_5", 1), 1.2, ("q4b_2", 0.5), 1.4, ("q3b_2", 0.5), 1.2, ("dum_6", 1), 1.1,
                   ("tie_r", TIE)])
     edge = n2["tie_r"] + TIE / 2
@@ -51,11 +53,11 @@ def draw():
 
     n1_y = 0.0
     n1_top = n1_y + Mos.height_for(0.5, 80)
-    lower = Channel(sheet, n1_top, ["C1", "D1", "M1", "VSS", "M2", "D2", "C2"],
+    lower = Channel(sheet, n1_top, ["VSS", "C1", "D1", "M1", "VSS", "M2", "D2", "C2", "VSS"],
                     pairs=[("C1", "C2"), ("D1", "D2"), ("M1", "M2")])
     n2_y = lower.top
     n2_top = n2_y + Mos.height_for(0.5, 21)
-    middle = Channel(sheet, n2_top, ["OUTP", "M1", "M2", "OUTN", "VSS", "D1", "D2"],
+    middle = Channel(sheet, n2_top, ["VSS", "OUTP", "M1", "M2", "OUTN", "VSS", "D1", "D2", "VSS"],
                      pairs=[("OUTP", "OUTN"), ("M1", "M2"), ("D1", "D2")])
 
     # The ring's lower side sits one track pitch above D2, as the VSS track sits below D1.
@@ -65,11 +67,11 @@ def draw():
     ring_high = pair_top + 2 * WELL_MARGIN
     # and INP one pitch above its upper side, as S sits above INN
     upper = Channel(sheet, ring_high + TIE / 2 + TRACK_PITCH - CHANNEL_MARGIN,
-                    ["INP", "INN", "S", "PB", "OUTP", "M1", "VDD", "M2", "OUTN", "CMC"],
-                    pairs=[("INP", "INN", "S", "PB", "CMC"), ("OUTP", "OUTN"), ("M1", "M2")])
+                    ["VSS", "INP", "INN", "VSS", "S", "PB", "CMC", "VDD", "OUTP", "M1", "VDD", "M2", "OUTN", "VDD"],
+                    pairs=[("INP", "INN"), ("OUTP", "OUTN"), ("M1", "M2")])
     vdd_y = upper.top + WELL_MARGIN
     vdd_top = vdd_y + Mos.height_for(1.4, 54)
-    supply = Channel(sheet, vdd_top + WELL_MARGIN, ["LS1", "ST1", "VDD", "ST2", "LS2"],
+    supply = Channel(sheet, vdd_top + WELL_MARGIN, ["VDD", "LS1", "ST1", "VDD", "ST2", "LS2", "VDD"],
                      pairs=[("LS1", "LS2"), ("ST1", "ST2")])
 
     # substrate ties and the VSS bar under the 1/80 um row
@@ -81,12 +83,6 @@ def draw():
             channel.reach["VSS"].append(xc)
     inner = {side: tie(sheet, n1[f"tie_{side}"], n1_y, n1_top, "VSS") for side in ("l", "r")}
     sheet.box(METAL1, outer[0] - M1_WIDTH / 2, n1_y + 0.02, outer[1] + M1_WIDTH / 2, n1_y + END - 0.02, net="VSS")
-
-    # Metal2 on VSS one pitch below OUTP, as the VSS track sits one pitch above OUTN
-    guard_y = middle.y("OUTP") - TRACK_PITCH
-    sheet.box(METAL2, outer[0] - 0.2, guard_y - M2_WIDTH / 2, outer[1] + 0.2, guard_y + M2_WIDTH / 2, net="VSS")
-    for xc in outer:
-        sheet.via(xc, guard_y)
 
     draw_long_row(sheet, n1, n1_y, inner, lower)
     draw_shifter_row(sheet, n2, n2_y, n2_top, lower, middle)
@@ -126,6 +122,11 @@ def draw_long_row(sheet, n1, n1_y, inner, lower):
     """Eight 0.5/80 um fingers q3a q4a q5a q6a q6a q5a q4a q3a, with a dummy at each end."""
     dummy(sheet, n1["dum_l"], n1_y, 0.5, 80, "left", inner["l"])
     dummy(sheet, n1["dum_r"], n1_y, 0.5, 80, "right", inner["r"])
+
+    # The centre dummy gives the middle fingers the same neighbour as the outer ones. Its
+    # drain side reaches VSS through the channel, since no tie sits near it.
+    centre = dummy(sheet, n1["dum_c"], n1_y, 0.5, 80, "right", n1["dum_c"] + 0.25)
+    lower.stub("VSS", centre.centre, centre.top_pad[1])
     fingers = []
     for index, name in enumerate(LONG_ORDER):
         drain, gate = LONG_NETS[name]
@@ -142,7 +143,6 @@ def draw_long_row(sheet, n1, n1_y, inner, lower):
 def draw_shifter_row(sheet, n2, n2_y, n2_top, lower, middle):
     """Level shifters at the sides, output upper devices in the middle, with ties between."""
     for name, tie_name, side, l in (("dum_1", "tie_l", "left", 21), ("dum_2", "tie_1", "right", 21),
-                                    ("dum_3", "tie_1", "left", 10), ("dum_4", "tie_2", "right", 10),
                                     ("dum_5", "tie_2", "left", 21), ("dum_6", "tie_r", "right", 21)):
         dummy(sheet, n2[name], n2_y, 1, l, side, n2[tie_name] + TIE / 2)
     for name in ("tie_1", "tie_2"):
@@ -164,14 +164,16 @@ def draw_shifter_row(sheet, n2, n2_y, n2_top, lower, middle):
         middle.stub(gate, device.centre, pad[1])
 
     # Output upper devices. Their source stubs sit near the outer ends of the fingers, clear of
-    # the 1/80 um row's stubs below, and every gate contact faces the row's centre line.
+    # the 1/80 um row's stubs below, and every gate contact faces a tie.
     for name, source, drain, gate in (("q5b_1", "C1", "OUTP", "M1"), ("q6b_1", "C2", "OUTN", "M2"),
                                       ("q6b_2", "C2", "OUTN", "M2"), ("q5b_2", "C1", "OUTP", "M1")):
         device = Mos(sheet, n2[name], n2_y, 8, 10, source, drain)
         outward = -1 if device.centre < 0 else 1
         lower.stub(source, device.centre + outward * 3.0, device.bottom_pad[3])
         middle.stub(drain, device.centre - outward * 2.0, device.top_pad[1])
-        xc, yc = device.head(sheet, "right" if outward < 0 else "left", "top", gate)
+        inward = "right" if outward < 0 else "left"
+        outer_side = "left" if outward < 0 else "right"
+        xc, yc = device.head(sheet, inward if name.startswith("q6b") else outer_side, "top", gate)
         middle.stub(gate, xc, yc)
 
 
@@ -215,21 +217,20 @@ def draw_pair_row(sheet, pair_y, pair_top, middle, upper):
         sheet.vertical("VSS", xc, low_y, high_y)
     for xc in (outer[0] + TIE / 2, outer[2] - TIE / 2):
         middle.stub("VSS", xc, low_y)
-
-    # Metal2 over the ring's lower and upper sides, so that D2 and INP see the same neighbour as D1 and INN
-    for yc in (low_y, high_y):
-        sheet.box(METAL2, outer[0], yc - M2_WIDTH / 2, outer[2], yc + M2_WIDTH / 2, net="VSS")
-        for xc in (outer[0] + TIE / 2, outer[2] - TIE / 2):
-            sheet.via(xc, yc)
+        upper.stub("VSS", xc, high_y)
 
 
 def draw_source_row(sheet, vdd_y, vdd_top, upper, supply):
     """PMOS sources in one VDD well, each device mirrored about the centre tap."""
     left = [("tap_l", TIE), 1.1, ("dum_l", 0.5), 1.2]
     for name, w, *_ in SOURCES:
-        left += [(name, w), 1.2]
-    left[-1] = 0.9
-    mirror = {"tap_l": "tap_r", "dum_l": "dum_r"}
+        gap = 1.2
+        # the tail's gate tab and its neighbours' face each other across these gaps
+        if name in ("q7a", "tail"):
+            gap = 1.6
+        left += [(name, w), gap]
+    left += [("dum_m", 0.5), 1.1]
+    mirror = {"tap_l": "tap_r", "dum_l": "dum_r", "dum_m": "dum_n"}
     mirror.update({name: partner[0] for name, partner in PARTNER.items()})
     right = []
     for item in reversed(left):
@@ -249,15 +250,19 @@ def draw_source_row(sheet, vdd_y, vdd_top, upper, supply):
     sheet.box(PSD, row["tap_m"] + TIE + 0.1, vdd_y - 0.18, row["tap_r"] - 0.1, vdd_top + 0.18)
     dummy(sheet, row["dum_l"], vdd_y, 0.5, 50, "left", row["tap_l"] + TIE / 2, net="VDD")
     dummy(sheet, row["dum_r"], vdd_y, 0.5, 50, "right", row["tap_r"] + TIE / 2, net="VDD")
+    dummy(sheet, row["dum_m"], vdd_y, 0.5, 50, "right", row["tap_m"] + TIE / 2, net="VDD")
+    dummy(sheet, row["dum_n"], vdd_y, 0.5, 50, "left", row["tap_m"] + TIE / 2, net="VDD")
 
+    # gate tabs face the tail, so that the two halves of each pair of nets see the same neighbours
     parts = []
-    for name, w, l, bottom, top, gate in SOURCES:
-        parts.append((name, w, l, bottom, top, gate, "right"))
+    for index, (name, w, l, bottom, top, gate) in enumerate(SOURCES):
+        side, other = ("right", "left") if index <= len(SOURCES) // 2 else ("left", "right")
+        parts.append((name, w, l, bottom, top, gate, side))
         if name in PARTNER:
             partner, drain, middle_net = PARTNER[name]
-            parts.append((partner, w, l, drain, middle_net, gate, "left"))
+            parts.append((partner, w, l, drain, middle_net, gate, other))
         else:
-            parts.append((name + "_r", w, l, bottom, top, gate, "left"))
+            parts.append((name + "_r", w, l, bottom, top, gate, other))
     for name, w, l, bottom, top, gate, side in parts:
         device = Mos(sheet, row[name], vdd_y, w, l, bottom, top)
         hx, hy = device.head(sheet, side, "bottom", gate)
