@@ -354,3 +354,68 @@ def test_missing_schematic(tmp_path):
     assert result.returncode != 0
     assert "can't read the schematic" in result.stderr
     assert " = " not in result.stdout
+
+
+# coupling of differential pairs
+
+CASES = Path(__file__).parent / "cases"
+PAIRS = ["--pair", "INP,INN", "--pair", "OUTP,OUTN", "--pair", "D1,D2"]
+
+
+def run_pairs(tmp_path, netlist, *pairs):
+    return run(draw(tmp_path / "clean.gds", BASE), "--netlist", netlist, *pairs)
+
+
+@pytest.mark.parametrize("case", ["coupling_pairs.spice", "coupling_pairs_swapped.spice"],
+                         ids=["larger on p", "larger on n"])
+@pytest.mark.parametrize("pairs", [PAIRS, ["--pair", "D1,D2", "--pair", "OUTN,OUTP", "--pair", "INN,INP"]],
+                         ids=["in order", "reversed"])
+def test_coupling_worst_pair(tmp_path, case, pairs):
+    result = run_pairs(tmp_path, CASES / case, *pairs)
+    assert figures(result)["coupling_asymmetry_ff"] == pytest.approx(0.8, abs=1e-3)
+    assert re.search(r"pair (OUTP,OUTN|OUTN,OUTP): couplings differ by up to 0.800 fF \(to cmc", result.stdout)
+    assert re.search(r"pair (INP,INN|INN,INP): couplings differ by up to 0.300 fF \(to s:", result.stdout)
+    assert "pair D1,D2: couplings differ by up to 0.250 fF (to vss:" in result.stdout
+
+
+def test_coupling_third_pair_mirrored(tmp_path):
+    # INP to d1 (0.5 fF) is set against INN to d2 (0.45 fF), and INP to d2 (0.1 fF) against INN to d1 (none)
+    found = figures(run_pairs(tmp_path, CASES / "coupling_pairs.spice", "--pair", "INP,INN", "--pair", "D1,D2"))
+    assert found["coupling_asymmetry_ff"] == pytest.approx(0.3, abs=1e-3)
+
+    # without the D pair, d1 and d2 are plain third nets and INP to d1 differs by 0.5 fF
+    found = figures(run_pairs(tmp_path, CASES / "coupling_pairs.spice", "--pair", "INP,INN"))
+    assert found["coupling_asymmetry_ff"] == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "netlist, pairs, message",
+    [
+        ("coupling_pairs_garbled.spice", PAIRS, "can't read the capacitor line"),
+        ("absent.spice", PAIRS, "can't read the netlist"),
+        ("coupling_pairs.spice", ["--pair", "INP,IN2"], "net in2 has no capacitor"),
+        ("coupling_pairs.spice", ["--pair", "INP"], "needs two different nets"),
+        ("coupling_pairs.spice", ["--pair", "INP,INN", "--pair", "INN,D1"], "named in two"),
+        ("rc_ac.data", PAIRS, "no subcircuit ota"),
+    ],
+    ids=["garbled value", "missing netlist", "unknown net", "single net", "net in two pairs", "not a netlist"],
+)
+def test_coupling_refused(tmp_path, netlist, pairs, message):
+    result = run_pairs(tmp_path, CASES / netlist, *pairs)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_coupling_without_capacitors(tmp_path):
+    netlist = tmp_path / "bare.spice"
+    netlist.write_text("* no capacitors\n.subckt ota VDD VSS INP INN\n.ends ota\n")
+    result = run_pairs(tmp_path, netlist, "--pair", "INP,INN")
+    assert result.returncode != 0
+    assert "no capacitors" in result.stderr
+
+
+def test_pairs_need_netlist(tmp_path):
+    result = run(draw(tmp_path / "clean.gds", BASE), "--pair", "INP,INN")
+    assert result.returncode != 0
+    assert "--netlist" in result.stderr

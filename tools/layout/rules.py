@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Substrate tie distance (LU.b), wide-line spacing and matched-device centroids of an SG13G2 layout."""
+"""Substrate tie distance (LU.b), wide-line spacing, matched-device centroids and pair coupling of an SG13G2 layout."""
 
 import argparse
 import math
 import os
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -422,12 +423,110 @@ def check_netlist(path, cell_name):
         raise RuleError(f"the netlist {path} has no subcircuit {cell_name}")
 
 
+# coupling of differential pairs
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?")
+
+
+def spice_number(text):
+    """A SPICE value such as 3.2e-15, 3.2f or 3.2fF, in base units."""
+    match = NUMBER.fullmatch(text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def read_couplings(path, cell_name):
+    """Capacitance between each two nets of the cell's subcircuit, in fF, keyed by a frozenset of net names."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise RuleError(f"can't read the netlist {path}: {error}")
+
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    couplings, inside, found = {}, False, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell_name.lower()
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "c":
+            try:
+                first, second, value = words[1].lower(), words[2].lower(), spice_number(words[3])
+            except (IndexError, ValueError):
+                raise RuleError(f"{path}: can't read the capacitor line '{line}'")
+            if first == second:
+                continue
+            key = frozenset((first, second))
+            couplings[key] = couplings.get(key, 0.0) + value * 1e15
+    if not found:
+        raise RuleError(f"the netlist {path} has no subcircuit {cell_name}")
+    if not couplings:
+        raise RuleError(f"the netlist {path} has no capacitors in {cell_name}, so the pairs' coupling "
+                        "can't be measured")
+    return couplings
+
+
+def parse_pairs(texts):
+    pairs, seen = [], set()
+    for text in texts:
+        members = [name.strip().lower() for name in text.split(",")]
+        if len(members) != 2 or not all(members) or members[0] == members[1]:
+            raise RuleError(f"differential pair '{text}' needs two different nets")
+        for name in members:
+            if name in seen:
+                raise RuleError(f"net {name} is named in two differential pairs")
+            seen.add(name)
+        pairs.append((text, members[0], members[1]))
+    return pairs
+
+
+def coupling_asymmetry(couplings, pairs):
+    """Per pair, the largest difference (fF) between its two nets' coupling to any third net.
+
+    A third net that is itself one of a pair is compared with its partner, so that INP to D1 is
+    set against INN to D2.
+    """
+    partner = {}
+    for _, first, second in pairs:
+        partner[first], partner[second] = second, first
+    nets = {net for key in couplings for net in key}
+
+    results = []
+    for text, first, second in pairs:
+        for name in (first, second):
+            if name not in nets:
+                raise RuleError(f"differential pair '{text}': net {name} has no capacitor in the netlist")
+        worst = (0.0, "", 0.0, 0.0)
+        for net in sorted(nets - {first, second}):
+            mine = couplings.get(frozenset((first, net)), 0.0)
+            theirs = couplings.get(frozenset((second, partner.get(net, net))), 0.0)
+            if abs(mine - theirs) > worst[0]:
+                worst = (abs(mine - theirs), net, mine, theirs)
+        results.append((text, *worst))
+    return results
+
+
 # command line
 
-def measure(gds, cell_name, layer_map, netlist=None, schematic=None, groups=()):
+def measure(gds, cell_name, layer_map, netlist=None, schematic=None, groups=(), pairs=()):
     groups = parse_groups(groups)
     if groups and schematic is None:
         raise RuleError("matched groups need --schematic, which names the devices")
+    pairs = parse_pairs(pairs)
+    if pairs and netlist is None:
+        raise RuleError("differential pairs need --netlist, which holds the extracted capacitors")
     sources = read_layer_map(layer_map)
     layout, cell = open_cell(gds, cell_name)
     if netlist is not None:
@@ -456,9 +555,14 @@ def measure(gds, cell_name, layer_map, netlist=None, schematic=None, groups=()):
         devices = read_schematic(schematic, cell.name)
         matching = centroid_distances(devices, layout_devices(layout, cell, sources), groups)
 
+    coupling = []
+    if pairs:
+        coupling = coupling_asymmetry(read_couplings(netlist, cell.name), pairs)
+
     areas = [area.bbox().to_dtype(layout.dbu) for area in violating.each()]
     return {
         "matching": matching,
+        "coupling": coupling,
         "cell": cell.name,
         "nplus_areas": nplus.count(),
         "ties": ties.count(),
@@ -475,6 +579,8 @@ def report(result):
     print(f"wide_spacing_violations = {len(result['markers'])}")
     if result["matching"]:
         print(f"centroid_distance_um = {max(distance for _, distance in result['matching']):.3f}")
+    if result["coupling"]:
+        print(f"coupling_asymmetry_ff = {max(entry[1] for entry in result['coupling']):.3f}")
 
     for box in result["tie_violations"]:
         print(f"LU.b violation: N+ area from ({box.left:.3f}, {box.bottom:.3f}) to "
@@ -492,6 +598,12 @@ def report(result):
           f"{len(result['markers'])} violations")
     for text, distance in result["matching"]:
         print(f"matched group {text}: centroids up to {distance:.3f} um apart")
+    for text, difference, net, mine, theirs in result["coupling"]:
+        if net:
+            print(f"differential pair {text}: couplings differ by up to {difference:.3f} fF "
+                  f"(to {net}: {mine:.3f} against {theirs:.3f} fF)")
+        else:
+            print(f"differential pair {text}: couplings differ by up to 0.000 fF")
 
 
 def main(argv=None):
@@ -502,17 +614,20 @@ def main(argv=None):
     parser.add_argument("--layers", type=Path,
                         help="KLayout layer properties (default: the kit's sg13g2.lyp)")
     parser.add_argument("--netlist", type=Path,
-                        help="netlist that must hold the cell as a subcircuit")
+                        help="extracted netlist that must hold the cell as a subcircuit")
     parser.add_argument("--schematic", type=Path,
                         help="schematic that names the devices of the matched groups")
     parser.add_argument("--match", action="append", default=[], metavar="A,B",
                         help="a group of matched devices whose gate centroids must coincide "
                              "(repeatable; join a composite's devices with +)")
+    parser.add_argument("--pair", action="append", default=[], metavar="P,N",
+                        help="two nets of a differential pair whose coupling to every other net "
+                             "must agree in the netlist (repeatable)")
     args = parser.parse_args(argv)
 
     try:
         layer_map = args.layers or default_layer_map()
-        result = measure(args.gds, args.cell, layer_map, args.netlist, args.schematic, args.match)
+        result = measure(args.gds, args.cell, layer_map, args.netlist, args.schematic, args.match, args.pair)
     except RuleError as error:
         print(f"rules.py: error: {error}", file=sys.stderr)
         return 1
