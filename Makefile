@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCK_BENCHES := bias trimleak ota cmfb cmstep buffer
 export SPICE_USERINIT_DIR := $(CURDIR)/tools/ngspice
 
-.PHONY: all requirements tables gmid test layout layout-png signoff check sim review crossings demo noise-split clean sweeps long-records datasheet
+.PHONY: all requirements tables gmid test layout layout-png kit-drc kit-lvs signoff check sim review crossings demo noise-split clean sweeps long-records datasheet
 
 all: tables
 
@@ -29,6 +29,21 @@ layout:
 
 layout-png: layout
 	$(PYTHON) tools/layout/render.py build/layout/ota.gds doc/ota_layout.png
+
+# the kit's own KLayout decks on the OTA, one thread, without the fill density that a block
+# lacks by nature; its LVS deck reads M lines only
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+PYTHON_EXE ?= $(PYTHON)
+
+kit-drc: layout
+	$(PYTHON_EXE) $(KIT_KLAYOUT)/drc/run_drc.py --path=build/layout/ota.gds --topcell=ota --mp=1 \
+	  --antenna --no_density --run_dir=build/kit_drc
+
+kit-lvs: layout
+	mkdir -p build/kit_lvs
+	sed -E '/sg13_(lv|hv)_(n|p)mos/ s/^[xX]/M/' ip/ota.spice > build/kit_lvs/ota_m.spice
+	$(PYTHON_EXE) $(KIT_KLAYOUT)/lvs/run_lvs.py --layout=build/layout/ota.gds --netlist=build/kit_lvs/ota_m.spice \
+	  --topcell=ota --run_dir=build/kit_lvs
 
 signoff: tables layout
 	@status=0; for config in $(CONFIGS); do \
