@@ -556,11 +556,127 @@ Start-up after a 1 ms supply ramp (sweeps):
 
 .. image:: startup.png
 
-The drawn OTA (``make layout-png``), one flat cell of 63.6 by 259.9 um. ``signoff run
-signoff/ota.toml`` in CI finds no error in the kit's KLayout DRC deck and an LVS match, and its
-own row g_ota reads 35.82 nS at tt, 33.36 at ss and 36.89 at ff (extracted, code 7, limit 31.5
-to 39.3 nS). The crossings read 41.28 nS (ss_bcs) and 30.08 nS (ff_wcs), outside that window,
-which was set around the locked corners (``make crossings``, listed in signoff/pending).
+OTA layout
+~~~~~~~~~~
+
+The four OTAs are one drawn cell, ota (``make layout``, picture with ``make layout-png``), of
+64.0 by 227.1 um (14,533 um^2, from the GDS). From the bottom up it holds the 1/80 um load and
+output devices, the level shifters beside the 16/10 um output devices, the bulk-driven pair inside
+a p+ ring, and the PMOS sources in one VDD well. Each pair of matched devices shares one centroid,
+and the two members of each differential pair of nets have the same neighbours:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - devices or nets
+     - placement
+   * - q1, q2 (pair)
+     - four 5/30 um halves in their own n-wells, INP INN INN INP, with a dummy well on VSS at
+       each end. Each input's two wells have 473.9 um^2 and 157.7 um of edge in all.
+   * - q3a to q6a (1/80 um)
+     - 0.5 um fingers q3a q4a q5a q6a, a dummy, q6a q5a q4a q3a, with a dummy at each end, so the
+       gates on M1 and on M2 each stand beside a dummy twice
+   * - q3b, q4b (level shifters)
+     - ABBA in two groups, each between two dummies
+   * - q5b, q6b (output devices)
+     - 8 um fingers q5b q6b, a tie, q6b q5b, between two more ties. Each finger has a tie on one
+       side and the other device on the other, with its gate contact facing the tie.
+   * - PMOS sources
+     - the two halves of the row mirrored about a centre tap, each ordered q11a q9 q7a tail q8a
+       q10 q12a between dummies, with the gate contacts facing the tail
+   * - Metal2 tracks
+     - every track spans its channel. Shields on VSS or VDD put each pair between the same two
+       neighbours (VSS INP INN VSS, VDD OUTP M1 VDD M2 OUTN VDD), and the Metal1 stubs of both
+       nets of a pair reach equally deep into the channel.
+
+The cell's own rows, from ``signoff run signoff/ota.toml`` (SIGNOFF PASS, extracted layout,
+parasitics "c", commit 25efb2d):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 14 13 13
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+   * - g_ota: differential transconductance at code 7
+     - 31.5 to 39.3 nS
+     - 35.63
+     - 33.31
+     - 37.18
+   * - coupling_asymmetry: worst difference of a pair's coupling to a third net
+     - at most 0.5 fF
+     - 0.406
+     - 0.406
+     - 0.406
+   * - centroid_distance: matched groups
+     - at most 0.1 um
+     - 0.000
+     - 0.000
+     - 0.000
+   * - tie_distance: N+ to substrate tie (LU.b)
+     - at most 20 um
+     - 9.101
+     - 9.101
+     - 9.101
+   * - wide_spacing: spaces beside wide lines
+     - 0
+     - 0
+     - 0
+     - 0
+
+The same run finds DRC and LVS clean and catches the planted one-well fault. The kit's KLayout DRC
+deck with its antenna rules (``make kit-drc``) finds no error on the same GDS, with the fill
+density rules left out, since a block has no fill. The kit's KLayout LVS deck (``make kit-lvs``,
+on a copy of ip/ota.spice with M lines under build/kit_lvs) reports a match.
+
+The coupling of each pair to its worst third net, before and after the last redraw (rules bench,
+extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - pair
+     - worst third net before
+     - before (fF)
+     - after (fF)
+   * - INP, INN
+     - VSS
+     - 38.58 / 35.50
+     - 42.03 / 41.62
+   * - OUTP, OUTN
+     - PB
+     - 4.25 / 0.76
+     - 0.88 / 0.87
+   * - D1, D2
+     - VSS
+     - 13.31 / 12.50
+     - 13.18 / 12.88
+   * - M1, M2
+     - VSS
+     - 81.63 / 79.62
+     - 83.80 / 83.57
+   * - C1, C2
+     - VSS
+     - 3.29 / 2.28
+     - 9.07 / 9.12
+   * - LS1, LS2
+     - VSS
+     - 0.83 / 1.92
+     - 1.09 / 1.11
+   * - ST1, ST2
+     - VDD
+     - 2.37 / 2.99
+     - 6.12 / 6.12
+
+After the redraw the worst third nets are VSS for INP/INN (0.41 fF), OUTP/OUTN (0.18 fF) and
+D1/D2 (0.30 fF), C2 and C1 for M1/M2 and C1/C2 (0.26 fF), and ST and LS for the source pairs
+(0.06 fF). The g_ota crossings, 41.28 nS at ss_bcs and 30.08 nS at ff_wcs (``make crossings``,
+listed in signoff/pending), were measured on an earlier drawing and have not been rerun.
 
 .. image:: ota_layout.png
 

@@ -134,12 +134,13 @@ EN edge on the end of the ramp
 OTA layout
 ----------
 
-tools/layout/ota.py draws the OTA as one flat cell, ota, 63.6 by 259.9 um (``make layout``, picture
+tools/layout/ota.py draws the OTA as one flat cell, ota, 64.0 by 227.1 um (``make layout``, picture
 with ``make layout-png``). From the bottom up, there are four rows: the 1/80 um load and output
 devices, the 1/21 um level shifters with the 16/10 um output devices, the bulk-driven pair, and the
 PMOS sources in one VDD well. Every device has its channel along y. Metal1 runs vertically, from each
 contact row straight into the channel above or below it, and Metal2 runs horizontally with one track
-a net in the channels between the rows. Nets that cross a row (D1, D2, M1, M2, OUTP, OUTN) climb on
+a net in the channels between the rows, with shield tracks on VSS or VDD (see Pair coupling in the
+drawn OTA below). Nets that cross a row (D1, D2, M1, M2, OUTP, OUTN) climb on
 Metal1 lines beside the cell, side 1 on the left and side 2 on the right. The script stops if metal of
 two nets comes closer than 0.24 um (Metal1) or 0.30 um (Metal2), so a short is seen before LVS.
 
@@ -149,17 +150,17 @@ two nets comes closer than 0.24 um (Metal1) or 0.30 um (Metal2), so a short is s
 Matching
    The pair is drawn ABBA: four 5/30 um halves, with the wells in the order INP, INN, INN, INP. Each
    half sits in its own n-well with an n+ tap beside the channel, and the two wells of one input are
-   joined by a Metal2 track. The 1/80 um devices form one row (q5a, q3a, q4a, q6a) with a shorted
-   dummy at each end, and each mirror's two gates are joined in poly. The 16/10 um devices are two
-   8 um fingers each, placed q5b q6b on the left and q6b q5b on the right of the level shifters, so
-   both have their centroid on the cell's centre line. The PMOS sources are mirrored about a central
-   well tap. Dummies have drain, gate and source on VSS, so LVS drops them.
+   joined by a Metal2 track. The 1/80 um devices are two 0.5 um fingers each in one row, q3a q4a
+   q5a q6a, a shorted dummy, q6a q5a q4a q3a, with a shorted dummy at each end as well. The 16/10 um
+   devices are two 8 um fingers each, q5b q6b, a tie, q6b q5b, between two more ties, so both
+   have their centroid on the cell's centre line. The PMOS sources are mirrored about a central
+   well tap. Dummies have drain, gate and source on VSS (VDD in the source row), so LVS drops them.
 
 Substrate and well ties
    p+ strips on VSS run the full height of both NMOS rows, beside the 80 um channels as well, and
    the two outer strips carry VSS up to the pair. There is one VSS net and no other ground taps the
-   substrate. tools/layout/rules.py gives a worst N+ to tie distance of 11.3 um (at the inner edge of
-   q5b) and no wide-line spacing error. Every well has n+ taps along its full height.
+   substrate. tools/layout/rules.py gives a worst N+ to tie distance of 9.1 um and no wide-line
+   spacing error. Every well has n+ taps along its full height.
 
 Extracted capacitance of the pair wells
    The extracted netlist (build/extracted/ota.spice) has no n-well junction capacitance, since Magic's
@@ -420,3 +421,56 @@ Edge sample in the EN-low average
    The enable post step averaged up to the first sample after the EN edge, which carries the
    gates' charging current and read as 4 to 7 pA of EN current. Averages now end at the start of
    each edge.
+
+Pair coupling in the drawn OTA
+------------------------------
+
+The redraw balanced the pairs' wiring by length, but not by what lies beside it. In the extracted
+netlist INN ran beside S for 31.8 um (3.21 fF against 0.39 fF from INP) and OUTN beside CMC
+(3.29 fF against 0.40 fF), so a common-mode signal on S or CMC came out differential. The rules
+bench now measures, for seven pairs of nets, the largest difference in their coupling to any
+third net (row coupling_asymmetry, at most 0.5 fF). It read 3.50 fF on the previous drawing and
+0.41 fF now. Figures below are from ``signoff extract signoff/ota.toml ota`` and rules.py on each
+trial drawing.
+
+Tracks of a pair with different neighbours
+   INP lay between the ring's Metal2 guard and INN, INN between INP and S, OUTP beside PB and
+   OUTN beside CMC. Each channel now has shield tracks, so that both nets of a pair sit between
+   the same two neighbours: VSS INP INN VSS in the upper channel, VDD OUTP M1 VDD M2 OUTN VDD
+   above it, VSS at both edges of the lower and middle channels, and VDD at both edges of the
+   supply channel. Every track spans its whole channel, so no neighbour is shorter on one side.
+
+Stubs of one pair at different depths
+   With the shields in, OUTP still had 1.31 fF to CMC against 0.69 fF for OUTN, because the OUTP
+   stubs ran four pitches deeper into the upper channel than the OUTN stubs, past the CMC gate
+   stubs. The stubs of both nets of a pair now run as deep as the farther track, so both cross
+   the same tracks.
+
+Gate tabs of the PMOS sources
+   Every source had its gate tab on the same side, so the CMC tabs of q11a and q11b faced OUTP
+   drains and those of q12a and q12b faced dummies, and ST1 had q10's PB gate beside it while ST2
+   had the tail. Each half of the source row is now ordered q11a q9 q7a tail q8a q10 q12a between
+   dummies, with the gate tabs facing the tail (1.6 um gaps on either side of it). LS1/LS2 and
+   ST1/ST2 went from 1.09 and 0.62 fF to 0.06 fF.
+
+Gates of the 1/80 um row
+   Mirrored about the centre, the row put the M1 gates (q3a) beside the end dummies and the two
+   q6a (M2) fingers beside each other, and M1 had 2.0 fF more to VSS than M2 over the 80 um of
+   poly. A shorted dummy at the centre gives each gate net a dummy twice.
+
+Cascodes beside a tie and a dummy
+   q6b sat 1.1 um from the centre tie and q5b 1.2 um from a 1/10 um dummy. The dummies are gone,
+   and each 8 um finger now has a p+ tie on one side and the other device on the other. The gate
+   tabs of q5b face the outer ties as those of q6b face the centre tie. With the tabs still facing
+   the centre, the centre dummy's VSS stub beside a q6a gate contact left M2 0.65 fF above M1 to
+   VSS. A matching VSS stub on one end dummy gained only 0.19 fF and was dropped.
+
+Outer pair wells beside the dummy wells
+   INP keeps 0.41 fF more to VSS than INN. Swapping the wells to INN INP INP INN moves the excess
+   to INN (0.33 fF), so it comes from the outer wells standing beside the VSS dummy wells while
+   the inner ones stand beside each other. A dummy well at the centre would remove it at 9.4 um
+   more width, and is not drawn while the row holds.
+
+One-well fault after the redraw
+   The planted one-well patch still named the loop variables of an older ota.py and applied only
+   with fuzz. It is now cut against the current script.

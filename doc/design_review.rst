@@ -370,3 +370,36 @@ they name the sign-off run inside .ci/run.
        with their wells on their sources.
      - As RV-5. startup, startup_ramps and startup_enable_timing met at ss and ss_bcs (1.08 V,
        0 C): 2.5 ms, at most 11.5 ms and at most 12.5 ms.
+
+The drawn OTA's remaining asymmetries
+-------------------------------------
+
+A reading of the extracted OTA against its own symmetry, after the redraw of RV-10. Figures are
+from ``signoff extract signoff/ota.toml ota`` and the rules bench on the extracted layout
+(parasitics "c").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it, and its result
+   * - RV-18
+     - q6b's fingers sat 1.1 um from the centre p+ tie while q5b's outer sides sat 1.2 um from an
+       NMOS dummy, so the two cascodes saw different neighbours. On Metal2, INN ran beside S for
+       31.8 um (INN to S 3.21 fF against INP to S 0.39 fF) and OUTN beside CMC (3.29 fF against
+       0.40 fF for OUTP), so a common-mode signal on S or CMC became differential. Over the seven
+       pairs of nets that the OTA's symmetry pairs, coupling to one third net differed by up to
+       3.50 fF (OUTP and OUTN to PB).
+     - serious
+     - Each cascode finger has a tie on one side and the other cascode on the other. Shield
+       tracks on VSS and VDD give both nets of each pair the same neighbours, every track spans
+       its channel, and the stubs of a pair run equally deep. A centre dummy in the 1/80 um row,
+       and PMOS sources ordered about the tail with their gate tabs facing it (design notes,
+       Pair coupling in the drawn OTA).
+     - ``signoff run signoff/ota.toml``: SIGNOFF PASS. Row coupling_asymmetry (at most 0.5 fF)
+       0.406 fF, INP and INN to VSS, with centroid_distance 0.000 um, DRC and LVS clean and the
+       fault ota_one_well caught. rules.py's measurement has its own tests in test_rules.py.
