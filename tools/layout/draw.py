@@ -171,9 +171,8 @@ class Channel:
 
     Every track spans the channel, so that the two nets of a differential pair carry the same
     track capacitance whatever their devices' places, and the stubs of the two nets of each pair
-    in pairs run equally deep into the channel. A net named
-    again further up the list is a shield: a track over the channel's whole extent, joined by
-    vias wherever a Metal1 line of its own net crosses it.
+    in pairs run equally deep into the channel. A net named again further up the list is a
+    shield, joined by vias wherever a Metal1 line of its own net crosses it.
     """
 
     def __init__(self, sheet, bottom, names, pairs=()):

@@ -60,12 +60,12 @@ def draw():
     middle = Channel(sheet, n2_top, ["VSS", "OUTP", "M1", "M2", "OUTN", "VSS", "D1", "D2", "VSS"],
                      pairs=[("OUTP", "OUTN"), ("M1", "M2"), ("D1", "D2")])
 
-    # The ring's lower side sits one track pitch above D2, as the VSS track sits below D1.
+    # the ring one track pitch above the middle channel's top shield
     ring_low = middle.top - CHANNEL_MARGIN + TRACK_PITCH - TIE / 2
     pair_y = ring_low + TIE + 2 * WELL_MARGIN
     pair_top = pair_y + Mos.height_for(5, 30)
     ring_high = pair_top + 2 * WELL_MARGIN
-    # and INP one pitch above its upper side, as S sits above INN
+    # and the upper channel's first shield one pitch above the ring
     upper = Channel(sheet, ring_high + TIE / 2 + TRACK_PITCH - CHANNEL_MARGIN,
                     ["VSS", "INP", "INN", "VSS", "S", "PB", "CMC", "VDD", "OUTP", "M1", "VDD", "M2", "OUTN", "VDD"],
                     pairs=[("INP", "INN"), ("OUTP", "OUTN"), ("M1", "M2")])
@@ -119,7 +119,7 @@ def draw():
 
 
 def draw_long_row(sheet, n1, n1_y, inner, lower):
-    """Eight 0.5/80 um fingers q3a q4a q5a q6a q6a q5a q4a q3a, with a dummy at each end."""
+    """Eight 0.5/80 um fingers q3a q4a q5a q6a, dummy, q6a q5a q4a q3a, with a dummy at each end."""
     dummy(sheet, n1["dum_l"], n1_y, 0.5, 80, "left", inner["l"])
     dummy(sheet, n1["dum_r"], n1_y, 0.5, 80, "right", inner["r"])
 
@@ -225,7 +225,7 @@ def draw_source_row(sheet, vdd_y, vdd_top, upper, supply):
     left = [("tap_l", TIE), 1.1, ("dum_l", 0.5), 1.2]
     for name, w, *_ in SOURCES:
         gap = 1.2
-        # the tail's gate tab and its neighbours' face each other across these gaps
+        # Both gaps beside the tail are wide, since its gate tab and q8a's face each other across one.
         if name in ("q7a", "tail"):
             gap = 1.6
         left += [(name, w), gap]
