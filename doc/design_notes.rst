@@ -164,9 +164,10 @@ Substrate and well ties
 
 Extracted capacitance of the pair wells
    The extracted netlist (build/extracted/ota.spice) has no n-well junction capacitance, since Magic's
-   SG13G2 rules leave it out. It does put about 35 fF from each input to VSS, but that is the overlap
-   of the pair's VSS gates with the well (Magic's poly over n-well coefficient taken over the
-   300 um^2 of gate and its perimeter), so the junction must still be added at the filter level.
+   SG13G2 rules leave it out. It does put about 42 fF from each input to VSS, but about 35 fF of
+   that is the overlap of the pair's VSS gates with the well (Magic's poly over n-well coefficient
+   taken over the 300 um^2 of gate and its perimeter) and the rest is the VSS shield tracks beside
+   the inputs' Metal2, so the junction must still be added at the filter level.
    The wells drawn for one input are:
 
    ===================  =============  ===============
