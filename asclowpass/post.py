@@ -36,9 +36,11 @@ EN_ON_SHARE = 0.7
 EN_OFF_SHARE = 0.3
 SHARE_TOLERANCE = 0.005
 TRIM_PINS = 4
-TRIM_RAILS = {30: 0, 70: 100}
-TRIM_HALF = 50
+TRIM_SWEEPS = {"up": (0.0, 0.3), "down": (1.0, 0.7)}
+TRIM_HALF = 0.5
 TRIM_RAIL_STEP_AT_LEAST = 0.01
+TRIM_COLUMNS = ("v-sweep", "v(vdd)", "ib", "ipin")
+SUPPLY_HELD = 1e-3
 STAGE = ("v(in)", "v(out)", "idd")
 
 
@@ -288,12 +290,13 @@ def en_levels(folder):
     if len({round(share, 3) for share, _, _ in steps}) < EN_LEVELS_AT_LEAST:
         raise ValueError(f"EN holds fewer than {EN_LEVELS_AT_LEAST} different levels")
 
-    mean_drawn, peak_drawn = [], []
+    mean_drawn, peak_drawn, pin_drawn = [], [], []
     for share, first, last in steps:
         inside = (time >= time[last] - EN_JUDGED) & (time <= time[last])
         span = time[inside][-1] - time[inside][0]
         average = lambda values: np.trapezoid(values[inside], time[inside]) / span
         mean_drawn.append(average(supply) + sum(abs(average(values)) for values in pins))
+        pin_drawn.append(max(abs(average(values)) for values in pins))
         peak_drawn.append(np.max(supply[inside] + sum(np.abs(values[inside]) for values in pins)))
 
     top = [index for index, (share, _, _) in enumerate(steps) if share > 1 - SHARE_TOLERANCE]
@@ -305,6 +308,7 @@ def en_levels(folder):
         way = "up" if index <= top[0] else "down"
         say(f"en_{way}_{round(100 * share)}_na", 1e9 * mean_drawn[index])
     say("en_idd_excess_pct", 100 * (max(peak_drawn) / idd_on - 1))
+    say("en_pin_current_na", 1e9 * max(pin_drawn))
 
     # EN at 0.7 and 0.3 VDD, reached from below and from above
     for name, share_wanted in (("on", EN_ON_SHARE), ("off", EN_OFF_SHARE)):
@@ -350,20 +354,49 @@ def pin_input(folder):
     idd = np.concatenate([up[STAGE[2]], down[STAGE[2]]])
     say("idd_high_max_na", 1e9 * np.max(idd[out > vdd / 2]))
     say("idd_low_max_na", 1e9 * np.max(idd[out <= vdd / 2]))
+    say("idd_max_na", 1e9 * np.max(idd))
+
+
+def trim_sweep(path):
+    """I_B and the pin's current against the pin's share of VDD, from one DC sweep of a TRIM pin."""
+    table = measure.read_table(path)
+    missing = [name for name in TRIM_COLUMNS if name not in table]
+    if missing:
+        raise ValueError(f"{path.name} has no column {', '.join(missing)}")
+    vdd = table["v(vdd)"]
+    if vdd[0] < 0.5 or np.max(np.abs(vdd / vdd[0] - 1)) > SUPPLY_HELD:
+        raise ValueError(f"{path.name}: VDD does not hold through the sweep (an operating point fell back)")
+    return table["v-sweep"] / vdd[0], table["ib"], table["ipin"]
+
+
+def at_share(shares, values, share, name):
+    found = np.nonzero(np.abs(shares - share) < SHARE_TOLERANCE)[0]
+    if found.size != 1:
+        raise ValueError(f"{name}: the sweep has no single point at {share:g} VDD")
+    return float(values[found[0]])
 
 
 def inputs(folder):
     # TRIM pins between the rails against the rail each stands for
-    errors = []
+    errors, pin_currents = [], []
     for pin in range(TRIM_PINS):
-        cutoff = {percent: response_f3db(folder / f"inputs_trim{pin}_{percent}.dat")
-                  for percent in (*TRIM_RAILS, *TRIM_RAILS.values(), TRIM_HALF)}
-        if abs(cutoff[100] / cutoff[0] - 1) < TRIM_RAIL_STEP_AT_LEAST:
-            raise ValueError(f"TRIM{pin} at VDD and at VSS give the same f_-3dB")
-        for percent in sorted(cutoff):
-            say(f"trim{pin}_{percent}_hz", cutoff[percent])
-        errors += [abs(cutoff[percent] / cutoff[rail] - 1) for percent, rail in TRIM_RAILS.items()]
+        currents = {}
+        for way, (rail, level) in TRIM_SWEEPS.items():
+            name = f"inputs_trim{pin}_{way}.dat"
+            shares, ib, ipin = trim_sweep(folder / name)
+            currents[rail] = at_share(shares, ib, rail, name)
+            currents[level] = at_share(shares, ib, level, name)
+            currents[(way, TRIM_HALF)] = at_share(shares, ib, TRIM_HALF, name)
+            errors.append(abs(currents[level] / currents[rail] - 1))
+            pin_currents.append(float(np.max(np.abs(ipin))))
+        if abs(currents[1.0] / currents[0.0] - 1) < TRIM_RAIL_STEP_AT_LEAST:
+            raise ValueError(f"TRIM{pin} at VDD and at VSS give the same I_B")
+        for share in (0.0, 0.3, 0.7, 1.0):
+            say(f"trim{pin}_{round(100 * share)}_ib_na", 1e9 * currents[share])
+        for way in TRIM_SWEEPS:
+            say(f"trim{pin}_50_{way}_ib_na", 1e9 * currents[(way, TRIM_HALF)])
     say("trim_level_error_pct", 100 * max(errors))
+    say("trim_pin_current_na", 1e9 * max(pin_currents))
 
     en_levels(folder)
 

@@ -1,9 +1,9 @@
-* asclowpass bias: ptat_ref and trim_mirror at code 7, supply change, trim steps and enable off
+* asclowpass bias: ptat_ref and trim_mirror at code 7, supply change and trim steps
 .include ../ip/pin_input.spice
 .include ../ip/ptat_ref.spice
 .include ../ip/trim_mirror.spice
 
-.param en_level=1 code=7
+.param code=7
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 
@@ -12,7 +12,7 @@ vsup vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * enable and code as CMOS levels through 1 kOhm
-ven en_src 0 {en_level*vdd}
+ven en_src 0 {vdd}
 ren en_src en 1k
 vt0 t0_src 0 {b0*vdd}
 vt1 t1_src 0 {b1*vdd}
@@ -26,6 +26,15 @@ rt3 t3_src trim3 1k
 xref vdd 0 eni enb iref_ref ptat_ref
 viref iref iref_ref 0
 xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix eni enb trim_mirror
+
+* the running state as the operating points' first guess
+* The reference has a second, dead solution, and its start-up works only in a transient. Without
+* these guesses the operating point at ff and 1.08 V failed in gmin and source stepping and fell
+* back to ngspice's transient op, which stopped with KICK still low and the start-up injecting
+* (154 nA in IREF). A nodeset only starts Newton's iterations, so each point still converges on
+* its own.
+.nodeset v(xref.kick)={vdd} v(xref.ks)={vdd} v(xref.pg)={vdd-0.28} v(xref.ng)=0.15 v(xref.nm)=0.25
++ v(xref.nc)=0.35 v(iref)={vdd-0.19}
 
 * one consumer copy of each master, drain held at 0.4 V
 xcota ota_d pb_ota vbench vbench sg13_lv_pmos w=1u l=20u
@@ -96,12 +105,9 @@ echo "trim_step_pct = $&trim_step_pct"
 echo "trim_min_step_pct = $&trim_min_step_pct"
 echo "trim_monotonic = $&trim_monotonic"
 
-* enable low at the corner supply and code 7
-alterparam code=7
-alterparam en_level=0
-reset
-op
-let idd_off_na = -i(vsup)*1e9
-echo "idd_off_na = $&idd_off_na"
+* No operating point with EN low: with EN low every node of the NMOS stacks is held by leakage
+* alone, and at tt, ss and ss_bcs that operating point failed in gmin and source stepping and fell
+* back to ngspice's transient op. The off current is taken from a transient of the whole IP
+* instead, in the enable bench (enable_off_current).
 .endc
 .end

@@ -1,13 +1,26 @@
 * asclowpass model: block runs for the model's parameters, at the corner and the picked code
 .include pins.spice
 
-* bias from the IP's own blocks at the code
-xref vdd 0 eni enb iref ptat_ref
-xtrim vdd 0 en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix eni enb trim_mirror
+* bias from the IP's own blocks at the code, one set for each group of copies below
+* Thin-oxide gates tunnel from the bias lines, and a few hundred pA more on a master moves its
+* current by a percent. Each set therefore carries exactly the gates of the IP: three OTAs and
+* both CMFBs on PB_OTA, G1 alone on PB_IN and the buffer on PB_FIX. The two spare OTAs sit on
+* one CMC each, so that every CMFB steers two OTAs as in the IP.
+.subckt model_bias vdd vss en trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix cmc_g3 cmc_g1 quiet
+xref vdd vss eni enb iref ptat_ref
+xtrim vdd vss en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix eni enb trim_mirror
+xsg3 vdd vss quiet quiet quiet quiet pb_ota cmc_g3 ota
+xsg1 vdd vss quiet quiet quiet quiet pb_ota cmc_g1 ota
+.ends model_bias
+
+.param vcm_in=0.4
+vquiet quiet 0 dc {vcm_in}
+xbias vdd 0 en trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix cmc3 cmc1 quiet model_bias
+xbiasd vdd 0 en trim0 trim1 trim2 trim3 pb_ota_dc pb_in_dc pb_fix_dc cmc3d cmc1d quiet model_bias
+xbiasn vdd 0 en trim0 trim1 trim2 trim3 pb_ota_noise pb_in_noise pb_fix_noise cmc3n cmc1n quiet model_bias
 
 * OTA as G2 to G4: inputs at the internal common mode, outputs to AC ground through 1 F
 * The 1 F parts are open at DC, so the CMFB still sets the output common mode.
-.param vcm_in=0.4
 vp3 inp3 0 dc {vcm_in} ac 0
 vn3 inn3 0 dc {vcm_in} ac 0
 xg3 vdd 0 inp3 inn3 outp3 outn3 pb_ota cmc3 ota
@@ -36,26 +49,26 @@ ep3 inp3d cm3 vd 0 0.5
 en3 inn3d cm3 vd 0 -0.5
 ep1 inp1d cm1 vd 0 0.5
 en1 inn1d cm1 vd 0 -0.5
-xg3d vdd 0 inp3d inn3d outp3d outn3d pb_ota cmc3d ota
-xcm3d vdd 0 outp3d outn3d vcm pb_ota cmc3d cmfb
+xg3d vdd 0 inp3d inn3d outp3d outn3d pb_ota_dc cmc3d ota
+xcm3d vdd 0 outp3d outn3d vcm pb_ota_dc cmc3d cmfb
 vsh3 outp3d outn3d dc 0
-xg1d vdd 0 inp1d inn1d outp1d outn1d pb_in cmc1d ota
-xcm1d vdd 0 outp1d outn1d vcm pb_ota cmc1d cmfb
+xg1d vdd 0 inp1d inn1d outp1d outn1d pb_in_dc cmc1d ota
+xcm1d vdd 0 outp1d outn1d vcm pb_ota_dc cmc1d cmfb
 vsh1 outp1d outn1d dc 0
 
 * noise: the same two cases, loaded by noiseless 10 MOhm so the output has a transfer to refer from
 vpn3 inp3n 0 dc {vcm_in} ac 0.5
 vnn3 inn3n 0 dc {vcm_in} ac -0.5
-xg3n vdd 0 inp3n inn3n outp3n outn3n pb_ota cmc3n ota
-xcm3n vdd 0 outp3n outn3n vcm pb_ota cmc3n cmfb
+xg3n vdd 0 inp3n inn3n outp3n outn3n pb_ota_noise cmc3n ota
+xcm3n vdd 0 outp3n outn3n vcm pb_ota_noise cmc3n cmfb
 rlp3 outp3n lp3 10meg noisy=0
 rln3 outn3n ln3 10meg noisy=0
 clp3 lp3 0 1
 cln3 ln3 0 1
 vpn1 inp1n 0 dc {vdd/2} ac 0.5
 vnn1 inn1n 0 dc {vdd/2} ac -0.5
-xg1n vdd 0 inp1n inn1n outp1n outn1n pb_in cmc1n ota
-xcm1n vdd 0 outp1n outn1n vcm pb_ota cmc1n cmfb
+xg1n vdd 0 inp1n inn1n outp1n outn1n pb_in_noise cmc1n ota
+xcm1n vdd 0 outp1n outn1n vcm pb_ota_noise cmc1n cmfb
 rlp1 outp1n lp1 10meg noisy=0
 rln1 outn1n ln1 10meg noisy=0
 clp1 lp1 0 1
@@ -67,6 +80,10 @@ vnb innb 0 dc {vcm_in} ac -0.5
 xbuf vdd 0 inpb innb outpb outnb pb_fix sf_buffer
 cbp outpb 0 2p
 cbn outnb 0 2p
+
+* spare buffers, so that PB_FIX of the other two sets carries its load as well
+xbufd vdd 0 quiet quiet outpbd outnbd pb_fix_dc sf_buffer
+xbufn vdd 0 quiet quiet outpbn outnbn pb_fix_noise sf_buffer
 
 .control
 set wr_vecnames

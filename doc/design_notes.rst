@@ -423,6 +423,91 @@ Edge sample in the EN-low average
    gates' charging current and read as 4 to 7 pA of EN current. Averages now end at the start of
    each edge.
 
+Input pins, operating points and the model
+------------------------------------------
+
+Failures met while giving EN and the TRIM pins defined levels between the rails, and while
+mending the benches' operating points and the model's block runs. Figures are from single-bench
+runs (``signoff sim signoff/asclowpass.toml BENCH``) at the corners named.
+
+EN between the rails
+   The PG clamp in ptat_ref and the master clamps in trim_mirror took EN directly, while the
+   series switches took ENB from an inverter with another threshold. At ff with EN from about
+   0.45 to 0.67 VDD the inverter had switched the reference on while the PG clamp still
+   conducted, the start-up restarted the core against the clamp, PG swung between 1.01 and
+   1.32 V and the IP drew up to 5.8 uA. Every gate that EN controls now takes ENI or ENB from
+   one Schmitt-trigger input stage (ip/pin_input.spice), whose outputs swing rail to rail at any
+   pin level.
+
+A TRIM pin between the rails
+   Each bit's pull-up took the pin itself and its pass device the pin's inverse. With a pin at
+   VDD/2 the inverter's output sat near VSS, so the pass device was fully on while the pull-up was
+   partly on, and current from VDD flowed into the trim master's diode: f_-3dB fell to 263 to
+   514 Hz at tt, below code 0. Each TRIM pin now has its own input stage, and the pass device and
+   the pull-up of each bit take its two complementary outputs, so they are never on together.
+
+Input stage sized from ramps
+   The first stage (inputs 0.3/6 um NMOS and 0.3/2.4 um PMOS) was sized from ramps of the pin. At
+   ss and 0 C VDD lies below the sum of the two hv thresholds, the stage switches in weak
+   inversion and is slow, and a ramp of a volt a millisecond already moved its thresholds. The
+   sizes now come from DC sweeps (bench pin_input), with longer inputs (0.3/20 um NMOS,
+   0.3/8 um PMOS) that also cut the stage's own current with the pin parked mid-level at ff.
+
+Leakage-held nodes of the input stage
+   With the pin at a rail one of the stage's two inner nodes (NX or PX) is held by subthreshold
+   current alone, at the leakage level at ss and 0 C, and the whole IP's operating point fell back
+   to ngspice's transient op at ss_bcs and ff_wcs. The simulator options now put 1e14 ohm from
+   every node to ground (rshunt, 10 fA/V, a hundredth of the default gmin of 1 pS).
+
+Code search without a supply
+   When the corner's operating point falls back to a transient op, ngspice reports the state at
+   the start of the supply ramp, with VDD at 0 V, and the search went on to pick a code from
+   runs without a supply. benches/pick_code.ctl now stops with an error when VDD reads below
+   0.5 V.
+
+Time step lost between EN steps
+   The inputs bench first took EN from one level to the next in 10 us. At ss the transient lost
+   its time step (below 1e-16 s) at the corner of a step at 0.2 to 0.35 VDD, where the IP is off
+   and every current is leakage; with a 5 us largest step it failed in the supply ramp instead.
+   Steps of 100 us run at every corner.
+
+A TRIM pin at 0.3 VDD without an operating point
+   The inputs bench first ran an operating point and an AC sweep for each TRIM pin at 0, 0.3,
+   0.5, 0.7 and 1 VDD. At ss and ss_bcs the whole IP's operating point with TRIM2 at 0.3 VDD
+   (0.324 V, code 11 and code 1) failed in gmin and source stepping and fell back to ngspice's
+   transient op, which reports the supply ramp's start with VDD at 0 V; the response was empty.
+   At 0.25 VDD and at the rail the same operating point converges. A nodeset of the reference's
+   running state, of the stage's nodes, larger or smaller rshunt and gmin, tighter or looser
+   abstol and more gmin or source steps did not help. A DC sweep of the same pin from VSS showed
+   I_B flat at 15.118 nA up to 0.65 VDD, and a sweep down from VDD fell into the reference's dead
+   state (1.5 pA) at 0.35 and 0.3 VDD just after the stage switched, and back at 0.25 VDD. The
+   reference's zero-current state is a second DC solution, and Newton's iterations from scratch
+   at this one level reach neither. The bench now takes I_B from DC sweeps that start at the
+   rail code's operating point and stop at VDD/2, so that no sweep crosses a threshold of the
+   stage.
+
+Bias operating point in the start-up's transient state
+   With the input stages in, the bias bench's operating point at ff and 1.08 V failed in gmin and
+   source stepping and fell back to ngspice's transient op, which stopped with KICK still low and
+   the start-up injecting: 154 nA in IREF against 9.9 nA, and bias_supply read 90% at ff. A
+   .nodeset of the running state (KICK and KS at VDD, PG, the NMOS stack and IREF) starts
+   Newton's iterations there, and every operating point of the bench now converges on its own at
+   all five corners (bias_supply 0.93% at ff, 1.14% at ff_wcs as before). The operating point
+   with EN low, which fell back at tt, ss and ss_bcs because every node of the NMOS stacks is
+   then held by leakage, is gone from the bench; the off current comes from the enable bench's
+   transient of the whole IP.
+
+The model drifted from the transistors
+   model_agreement read 0.04 to 0.14% at 1e8377a and 0.45 to 1.22% after the CMFB tails moved
+   from PB_FIX to PB_OTA (ff: transistors 1034.2 Hz, model 1021.7 Hz). The model's block deck fed
+   its three OTA copies (AC, DC sweep, noise) and their six CMFBs from one bias set, so PB_OTA
+   carried three OTAs and six CMFB tails against the IP's three OTAs and two tails, and PB_IN three
+   G1 copies against one. Thin-oxide gates tunnel from the bias lines, and the extra gate current
+   on a master moved its current: g1 read 32.88 nS in the block deck against 33.69 nS with the
+   IP's load. Each group of copies now has its own bias set (ptat_ref and trim_mirror), loaded
+   by exactly the IP's gates: spare OTAs and buffers make up the count, and each CMFB steers two
+   OTAs as in the IP. model_agreement at ff now reads 0.03% (model bench, schematic).
+
 Pair coupling in the drawn OTA
 ------------------------------
 

@@ -4,9 +4,10 @@
 * Schmitt trigger
 * Every device is thick oxide, so the pin draws no gate current. At ss and 0 C VDD lies below
 * the sum of the two hv thresholds and the stage switches in weak inversion, so it is slow
-* there, and a ramp of a volt a millisecond already shifts its thresholds. We read them from DC sweeps.
-* Long inputs keep the stage's own current under 15 nA at ff and 70 C with the pin parked just
-* above V_IL, where the rest of the IP is on.
+* there, and a ramp of a volt a millisecond already shifts its thresholds; the sizes come from
+* DC sweeps (bench pin_input). Long inputs keep the stage's own current under 15 nA at ff and
+* 70 C with the pin parked just above V_IL, where the rest of the IP is on, and under 30 nA just
+* below V_IH, where it is off.
 xn1 NX IN VSS VSS sg13_hv_nmos w=0.3u l=20u      $ W/L 1/67, sets V_IH
 xn2 S IN NX VSS sg13_hv_nmos w=0.3u l=20u        $ as xn1
 xnf VDD S NX VSS sg13_hv_nmos w=0.3u l=120u      $ feedback, 6 times weaker than xn1

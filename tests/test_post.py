@@ -451,6 +451,7 @@ def test_pin_input_figures(tmp_path, capsys):
     assert figures["hysteresis_mv"] == pytest.approx(180, abs=0.2)
     assert figures["idd_high_max_na"] == pytest.approx(12, rel=1e-3)
     assert figures["idd_low_max_na"] == pytest.approx(30, rel=1e-3)
+    assert figures["idd_max_na"] == pytest.approx(30, rel=1e-3)
 
 
 def test_stage_refuses_a_sweep_the_wrong_way(tmp_path):
@@ -481,11 +482,22 @@ def write_response(path, f3db):
                header="frequency v(outp,outn) v(outp,outn)", comments="")
 
 
-def write_inputs(folder, cutoff):
-    # cutoff(pin, percent): f_-3dB of that case
+def write_trim_sweep(path, shares, ib, ipin=1e-13, vdd=1.2):
+    # one DC sweep of a TRIM pin: its level, VDD, I_B and the pin's current
+    shares = np.asarray(shares, dtype=float)
+    columns = [shares * vdd, np.full(shares.size, vdd), np.asarray(ib, dtype=float), np.full(shares.size, ipin)]
+    np.savetxt(path, np.column_stack(columns), header="v-sweep v(vdd) ib ipin", comments="")
+
+
+def write_inputs(folder, current, vdd=1.2):
+    # current(pin, share, way): I_B at that point of that sweep
+    up = np.round(np.arange(0, 0.5001, 0.05), 3)
+    down = np.round(np.arange(1, 0.4999, -0.05), 3)
     for pin in range(4):
-        for percent in (0, 30, 50, 70, 100):
-            write_response(folder / f"inputs_trim{pin}_{percent}.dat", cutoff(pin, percent))
+        write_trim_sweep(folder / f"inputs_trim{pin}_up.dat", up,
+                         [current(pin, share, "up") for share in up], vdd=vdd)
+        write_trim_sweep(folder / f"inputs_trim{pin}_down.dat", down,
+                         [current(pin, share, "down") for share in down], vdd=vdd)
     write_en_steps(folder, switched())
 
 
@@ -495,31 +507,51 @@ def inputs_figures(folder, capsys):
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
-def rail_cutoff(pin, percent):
-    low, high = 900.0 + 10 * pin, 1000.0 + 10 * pin
-    return {0: low, 30: low, 50: high, 70: high, 100: high}[percent]
+def rail_current(pin, share, way):
+    # the low branch up to VDD/2 on the way up, the high branch down to VDD/2 on the way down
+    return (10e-9 if way == "up" else 12e-9) * (1 + 0.01 * pin)
 
 
 def test_inputs_figures(tmp_path, capsys):
     # TRIM2 at 0.7 VDD 1% above its rail, TRIM1 at 0.3 VDD 0.4% below
-    def cutoff(pin, percent):
-        return rail_cutoff(pin, percent) * {(2, 70): 1.01, (1, 30): 0.996}.get((pin, percent), 1)
-    write_inputs(tmp_path, cutoff)
+    def current(pin, share, way):
+        scale = {(2, 0.7): 1.01, (1, 0.3): 0.996}.get((pin, share), 1)
+        return rail_current(pin, share, way) * scale
+    write_inputs(tmp_path, current)
     figures = inputs_figures(tmp_path, capsys)
-    assert figures["trim2_70_hz"] == pytest.approx(1030.2, rel=1e-3)
-    assert figures["trim0_50_hz"] == pytest.approx(1000, rel=1e-3)
-    assert figures["trim_level_error_pct"] == pytest.approx(1.0, rel=0.02)
+    assert figures["trim2_70_ib_na"] == pytest.approx(12.24 * 1.01, rel=1e-6)
+    assert figures["trim0_50_up_ib_na"] == pytest.approx(10, rel=1e-6)
+    assert figures["trim0_50_down_ib_na"] == pytest.approx(12, rel=1e-6)
+    assert figures["trim_level_error_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["trim_pin_current_na"] == pytest.approx(1e-4, rel=1e-6)
     assert figures["en_off_na"] == pytest.approx(2, rel=1e-6)
 
 
 def test_inputs_refuse_a_pin_that_does_nothing(tmp_path):
-    write_inputs(tmp_path, lambda pin, percent: 1000.0)
-    with pytest.raises(ValueError, match="same f_-3dB"):
+    write_inputs(tmp_path, lambda pin, share, way: 10e-9)
+    with pytest.raises(ValueError, match="same I_B"):
+        post.inputs(tmp_path)
+
+
+def test_inputs_refuse_a_sweep_that_lost_its_supply(tmp_path):
+    # a fallback operating point reports the supply ramp's start: VDD at 0 V
+    write_inputs(tmp_path, rail_current)
+    write_trim_sweep(tmp_path / "inputs_trim2_up.dat", np.round(np.arange(0, 0.5001, 0.05), 3),
+                     [10e-9] * 11, vdd=0.0)
+    with pytest.raises(ValueError, match="VDD does not hold"):
+        post.inputs(tmp_path)
+
+
+def test_inputs_refuse_a_sweep_without_the_level(tmp_path):
+    write_inputs(tmp_path, rail_current)
+    write_trim_sweep(tmp_path / "inputs_trim1_down.dat", [1.0, 0.9, 0.8, 0.5], [12e-9] * 4)
+    with pytest.raises(ValueError, match="0.7 VDD"):
         post.inputs(tmp_path)
 
 
 def test_inputs_refuse_a_missing_case(tmp_path):
-    write_inputs(tmp_path, rail_cutoff)
-    (tmp_path / "inputs_trim3_30.dat").unlink()
+    write_inputs(tmp_path, rail_current)
+    (tmp_path / "inputs_trim3_up.dat").unlink()
     with pytest.raises(ValueError, match="no such file"):
         post.inputs(tmp_path)
+
