@@ -71,15 +71,46 @@ def write_deck(folder, name, body, header, netlist, params, extra=()):
     return path
 
 
-def ngspice(folder, deck):
+def ngspice(folder, deck, fallback_fails=True):
     log = folder / f"{deck.stem}.log"
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, timeout=1800)
     text = log.read_text()
+    if fell_back(text):
+        # the caller that retries takes the text back, whatever followed the fallback
+        if not fallback_fails:
+            return text
+        raise SystemExit(f"an operating point in {deck.name} fell back to ngspice's transient op, see {log}")
     if result.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.M):
         raise SystemExit(f"ngspice failed on {deck.name}, see {log}")
     return text
+
+
+def fell_back(text):
+    """ngspice's transient op starts from the sources' values at time zero, where the supply ramp
+    of the pins is at 0 V, so a point found that way is no operating point of the blocks."""
+    return "Transient op started" in text
+
+
+# Shunts to try, in this order, on a block deck whose operating point fell back: the signoff
+# options' own (None), then others. Which shunt lets gmin and source stepping through changes
+# from corner to corner (doc/design_notes.rst, Leakage-held nodes of the input stage); a point
+# that converges with any of them is an operating point of the same circuit.
+SHUNT_RETRIES = (None, "1e14", "1e12", "1e15")
+
+
+def ngspice_converged(folder, name, body, header, netlist, params, extra):
+    """Run a block deck, again with the next shunt while an operating point falls back."""
+    for shunt in SHUNT_RETRIES:
+        options = [] if shunt is None else [f".option rshunt={shunt}"]
+        deck_name = name if shunt is None else f"{name}_rshunt_{shunt}"
+        deck = write_deck(folder, deck_name, body, header, netlist, params, extra=[*options, *extra])
+        text = ngspice(folder, deck, fallback_fails=False)
+        if not fell_back(text):
+            return text
+    raise SystemExit(f"every operating point attempt of {name} fell back to ngspice's transient op, "
+                     f"with the shunts {SHUNT_RETRIES}; see {folder}")
 
 
 def printed(text, name):
@@ -94,6 +125,71 @@ def printed_code(text):
     if not matches:
         raise SystemExit("the trim search printed no code")
     return int(matches[-1])
+
+
+# the block deck's first guess
+
+# Each block copy of benches/model_blocks.sp starts Newton's iterations from the node voltages of
+# its counterpart in the whole IP at the same corner and code. From scratch, the block deck's
+# operating point at ss found no running reference by gmin or source stepping, and ngspice's
+# transient op then reported the supply ramp's start. A nodeset only starts the iterations.
+NODESET_COPIES = {
+    "xdut.xref.": ["xbias.xref.", "xbiasd.xref.", "xbiasn.xref."],
+    "xdut.xtrim.": ["xbias.xtrim.", "xbiasd.xtrim.", "xbiasn.xtrim."],
+    "xdut.xcore.xg3.": ["xg3.", "xg3d.", "xg3n."],
+    "xdut.xcore.xg1.": ["xg1.", "xg1d.", "xg1n."],
+    "xdut.xcore.xcmx.": ["xcm3.", "xcm3d.", "xcm3n.", "xcm1.", "xcm1d.", "xcm1n."],
+    "xdut.xcore.xbuf.": ["xbuf."],
+}
+NODESET_BIAS = {
+    "xdut.iref": ["iref"], "xdut.pb_ota": ["pb_ota"], "xdut.pb_in": ["pb_in"], "xdut.pb_fix": ["pb_fix"],
+    "xdut.eni": ["eni"], "xdut.enb": ["enb"],
+}
+NODESET_NODES = {
+    "xdut.iref": ["xbias.iref", "xbiasd.iref", "xbiasn.iref"],
+    "xdut.pb_ota": ["pb_ota", "pb_ota_dc", "pb_ota_noise"], "xdut.pb_in": ["pb_in", "pb_in_dc", "pb_in_noise"],
+    "xdut.pb_fix": ["pb_fix", "pb_fix_dc", "pb_fix_noise"],
+    "xdut.eni": ["xbias.eni", "xbiasd.eni", "xbiasn.eni"], "xdut.enb": ["xbias.enb", "xbiasd.enb", "xbiasn.enb"],
+    "xdut.xcore.cmcx": ["cmc3", "cmc3d", "cmc3n", "cmc1", "cmc1d", "cmc1n"],
+}
+# the offset deck's copies, as offset_lines() names them
+NODESET_OFFSET_COPIES = {
+    "xdut.xref.": ["xref."],
+    "xdut.xtrim.": ["xtrim."],
+    "xdut.xcore.xg3.": [f"xo{index}." for index in range(OFFSET_COPIES)],
+    "xdut.xcore.xcmx.": [f"xco{index}." for index in range(OFFSET_COPIES)],
+}
+NODESET_OFFSET_NODES = dict(NODESET_BIAS, **{"xdut.xcore.cmcx": [f"cmco{index}" for index in range(OFFSET_COPIES)]})
+NODESET_LINE = 6
+
+
+def block_nodesets(path, copies=NODESET_COPIES, nodes=NODESET_NODES):
+    """.nodeset lines for a block deck from the whole IP's operating point, printed as 'name = value'."""
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    values = {}
+    for line in lines:
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or "#" in name:
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: not a 'name = number' line: {line}") from None
+    settings = []
+    for name, value in values.items():
+        targets = list(nodes.get(name, []))
+        for prefix, names in copies.items():
+            if name.startswith(prefix):
+                targets += [copy + name[len(prefix):] for copy in names]
+        settings += [f"v({target})={value:.6g}" for target in targets]
+    for name in ("xdut.xref.kick", "xdut.pb_ota"):
+        if name not in values:
+            raise ValueError(f"{path} holds no {name}, so the block deck would start from nothing")
+    return [(".nodeset " if start == 0 else "+ ") + " ".join(settings[start:start + NODESET_LINE])
+            for start in range(0, len(settings), NODESET_LINE)]
 
 
 # passives of the core
@@ -160,7 +256,8 @@ def simulate(folder, header, netlist, vdd):
     corner = {"vdd": vdd}
     text = ngspice(folder, write_deck(folder, "filter", BENCHES / "model_filter.sp", header, netlist, corner))
     params = dict(corner, code=printed_code(text), vcm_in=f"{printed(text, 'x_cm'):.6g}")
-    ngspice(folder, write_deck(folder, "blocks", BENCHES / "model_blocks.sp", header, netlist, params))
+    ngspice_converged(folder, "blocks", BENCHES / "model_blocks.sp", header, netlist, params,
+                      block_nodesets(folder / "filter_op.txt"))
 
     passive = folder / "passives.sp"
     lines = passive_deck(core_capacitors())
@@ -168,8 +265,9 @@ def simulate(folder, header, netlist, vdd):
     ngspice(folder, passive)
 
     # input offsets of OTA copies with the kit's mismatch, one fixed seed
-    ngspice(folder, write_deck(folder, "offsets", BENCHES / "model_offsets.sp", mismatch_header(header, folder),
-                               netlist, params, extra=offset_lines()))
+    nodesets = block_nodesets(folder / "filter_op.txt", NODESET_OFFSET_COPIES, NODESET_OFFSET_NODES)
+    ngspice_converged(folder, "offsets", BENCHES / "model_offsets.sp", mismatch_header(header, folder),
+                      netlist, params, [*nodesets, *offset_lines()])
 
 
 def log_text(folder, name):

@@ -5,7 +5,9 @@
 * Thin-oxide gates tunnel from the bias lines, and a few hundred pA more on a master moves its
 * current by a percent. Each set therefore carries exactly the gates of the IP: three OTAs and
 * both CMFBs on PB_OTA, G1 alone on PB_IN and the buffer on PB_FIX. The two spare OTAs sit on
-* one CMC each, so that every CMFB steers two OTAs as in the IP.
+* one CMC each, so that every CMFB steers two OTAs as in the IP. The model bench starts every copy
+* from its counterpart's node voltages in the whole IP (.nodeset), because from scratch the
+* operating point of three references found none running at ss.
 .subckt model_bias vdd vss en trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix cmc_g3 cmc_g1 quiet
 xref vdd vss eni enb iref ptat_ref
 xtrim vdd vss en iref trim0 trim1 trim2 trim3 pb_ota pb_in pb_fix eni enb trim_mirror

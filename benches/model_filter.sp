@@ -12,11 +12,12 @@ set wr_vecnames
 set wr_singlescale
 .include pick_code.ctl
 
-* common modes at X and Y, for the block runs
+* common modes at X and Y, and every node's voltage, for the block runs
 op
 let x_cm = (v(xdut.xp) + v(xdut.xn))/2
 let y_cm = (v(xdut.yp) + v(xdut.yn))/2
 print x_cm y_cm
+print all > filter_op.txt
 
 ac dec 40 10 100k
 wrdata filter_ac.dat v(outp,outn)

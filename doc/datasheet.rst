@@ -3,43 +3,21 @@ asclowpass datasheet
 
 asclowpass is a 1 kHz second-order Gm-C low-pass filter on IHP SG13G2 (sg13_lv devices). It
 sits ahead of a slow ADC in the vibration and strain channels of a condition-monitoring chip,
-runs from 1.08 to 1.32 V on 0.44 uA, and drives a 2 pF sampling load on each output. Its four
-transconductors are the bulk-driven modified symmetrical OTA with composite transistors in weak
-inversion of E. D. C. Cotrim, "An ultra-low-voltage, ultra-low-power CMOS transconductance
+runs from 1.08 to 1.32 V on @IDD_TT@ uA at tt, and drives a 2 pF sampling load on each output.
+Its four transconductors are the bulk-driven modified symmetrical OTA with composite transistors
+in weak inversion of E. D. C. Cotrim, "An ultra-low-voltage, ultra-low-power CMOS transconductance
 amplifier for low-frequency Gm-C applications" (title translated from Portuguese, Federal
 University of Itajuba, 2011), ported from a 0.35 um n-well process. A PTAT reference and a
 4-bit trim set their current, so that f\_-3dB is trimmed once at 27 C and then moves at most
-3.03% from 0 to 70 C.
+@DRIFT_MAX@% from 0 to 70 C.
 
-The IP has no synthesised logic. The trim code is four static pins set at test, and EN is
-decoded by transistors inside ptat_ref and trim_mirror, so there is no RTL, logic flow or logic
-fault to build.
+The IP has no synthesised logic. The trim code is four static pins set at test, and EN and each
+TRIM pin pass through their own Schmitt-trigger input stage of thick-oxide transistors
+(ip/pin_input.spice), so there is no RTL, logic flow or logic fault to build.
 
-Changes since the recorded figures
----------------------------------
-
-The tables below were recorded on the commit that added the model (sign-off run inside .ci/run,
-OTA extracted) and have not been renewed yet. The design has changed since in four ways, each
-measured with single-bench runs (``signoff sim``, OTA extracted):
-
-- EN and TRIM are decoded on sg13_hv devices, so the input pins draw no gate current (at most
-  1.1e-7 nA with EN high, current bench, every corner). The supply current now counts every pin:
-  0.454 uA at tt, code 8.
-- The CMFB tails run from PB_OTA. X and Y sit 2.3 to 9.9 mV below VCM at every corner, and the
-  least pair V_SD inside the IP is 129.1 mV at ff_wcs (internal bench).
-- The OTA's output sources are quieter (steered part 0.15/80 um, fixed part 2.8/54 um) and the OTA
-  is redrawn with every matched group about a common centre. Output noise is 165.6 to 197.5 uVrms
-  over the five corners, so the stretch row of 200 uVrms is met. The integrating caps are 1.2%
-  smaller to keep f_-3dB. Offset sigma, 30 samples at tt: 5.74 mV before the redraw and 7.10 mV
-  after.
-- Differential PSRR with four mismatch samples is 70.5 to 74.8 dB at tt and 62.0 to 73.9 dB at
-  ff (the lesser of 50 Hz and 1 kHz, psrr bench), and the common-mode PSRR is 37.5 to 38.9 dB at
-  tt.
-
-Into a sampling ADC (8 kS/s, 62.5 us of tracking through a transmission gate onto 2 pF), the
-held differential sample lies within 0.009 to 0.063 mV of the fixed-load output when the hold
-capacitor keeps its last sample. With the hold capacitor reset to VSS before each track phase it
-is 1.5 to 24.7 mV off, so only the first condition is supported (sampling bench, five corners).
+Every figure in this datasheet names its run. The tables of rows and of the figures beside them
+are doc/results.rst, written by ``make results`` from the CI run on a clean clone of commit
+@COMMIT@ and included below.
 
 Block diagram
 -------------
@@ -51,8 +29,8 @@ Block diagram
             +-----v-------+   +----v-----+
             | trim_mirror |<--| ptat_ref |   IREF: PTAT current
             +--+-----+--+-+   +----------+
-         PB_IN |     |  | PB_FIX (CMFBs, buffer)
-               | PB_OTA
+         PB_IN |     |  | PB_FIX (buffer)
+               | PB_OTA (OTAs and both CMFB tails)
     INP/INN +--v--+  X  +-----+  Y  +-----------+
     -10k--->| G1  |--+--| G2  |--+--| sf_buffer |--> OUTP/OUTN (2 pF each)
             +-----+  |  +-----+  |  +-----------+
@@ -75,13 +53,17 @@ identical cell, drawn and extracted (tools/layout/ota.py).
    * - block
      - file
      - job
+   * - pin_input
+     - ip/pin_input.spice
+     - Schmitt-trigger input stage of sg13_hv devices, one for EN and one for each TRIM pin, with
+       rail-to-rail complementary outputs; the only gates that a pin drives
    * - ptat_ref
      - ip/ptat_ref.spice
      - PMOS beta multiplier on rppd (about 2.9 MOhm), start-up, enable switches and clamp
    * - trim_mirror
      - ip/trim_mirror.spice
-     - fine stage (19 + code[1:0] units), coarse stage (TRIM2 in the diode, TRIM3 at the
-       output), masters PB_OTA, PB_IN and PB_FIX with EN clamps
+     - the five input stages, fine stage (19 + code[1:0] units), coarse stage (TRIM2 in the
+       diode, TRIM3 at the output), masters PB_OTA, PB_IN and PB_FIX with EN clamps
    * - ota
      - ip/ota.spice
      - bulk-driven pair (10/30 um in split wells, ABBA), composite loads with level shifters,
@@ -120,12 +102,17 @@ Pins
      - internal common-mode reference, 0.40 V, driven from the bench
    * - EN
      - input
-     - CMOS level. High runs the filter. Low stops the reference, clamps the bias masters to VDD
-       and leaves only leakage.
+     - CMOS level into a Schmitt-trigger stage: high at 0.7 VDD and above, low at 0.3 VDD and
+       below, with hysteresis between (V_IH, V_IL and the hysteresis at each corner in the
+       input-stage table below). High runs the filter. Low stops the reference, clamps the bias
+       masters to VDD and leaves only leakage. A level between the rails gives one of the two
+       states, never a current above the enabled one (row en_between_rails).
    * - TRIM3 to TRIM0
      - input
-     - static CMOS levels, trim code 0 to 15, I_B = IREF (19 + code[1:0])/20 (21 + 10 TRIM3)/(17 - 3
-       TRIM2) (13/11)
+     - static CMOS levels, each through its own Schmitt-trigger stage as EN; trim code 0 to 15,
+       I_B = IREF (19 + code[1:0])/20 (21 + 10 TRIM3)/(17 - 3 TRIM2) (13/11). A pin at 0.3 or
+       0.7 VDD gives the same I_B as at the rail (row trim_pin_levels), and a pin at VDD/2 keeps
+       the state from which it came.
 
 Operating conditions
 --------------------
@@ -171,8 +158,8 @@ Trim procedure
 At test the code is searched at 27 C and 1.2 V with an AC sweep: codes 0 and 15 first, then a
 binary search between them, and the code whose f\_-3dB lies nearest 1 kHz is kept on the TRIM
 pins. The benches do exactly this in benches/pick_code.ctl before each measurement, so every
-figure below is at the code that the search picked at its own corner (7 at tt, 11 at ss, 4 at ff,
-1 at ss_bcs and 14 at ff_wcs). The steps between codes are at most 5.27%, so the trimmed f\_-3dB
+figure below is at the code that the search picked at its own corner (@CODES@).
+The steps between codes are at most @TRIM_STEP@% (trim_step), so the trimmed f\_-3dB
 lands within 2.7% of 1 kHz before temperature and supply move it. f\_-3dB against code at every
 corner is in doc/sweeps.md.
 
@@ -184,9 +171,11 @@ Sources of the figures
 The figures come from three kinds of run, named in each table:
 
 - **CI**: ``signoff run signoff/asclowpass.toml``, whole, inside ``.ci/run`` on a clean clone of
-  the commit that carries this datasheet. Every filter bench runs the whole IP with the four
-  OTAs replaced by the extracted layout (parasitics "c") and the other four blocks as
-  transistor-level schematics, on ngspice 45 with the SG13G2 models from PDK_ROOT.
+  commit @COMMIT@, with an empty HOME. Every filter bench runs the whole IP with the four OTAs
+  replaced by the extracted layout (parasitics "c") and the other blocks (input stages,
+  reference, trim, CMFB, buffer and capacitors) as transistor-level schematics, on ngspice 45
+  with the SG13G2 models from PDK_ROOT. ``make results`` writes its tables into
+  doc/results.rst.
 - **sweeps**: ``make sweeps`` (tools/sweeps.py), nominal transistor runs of the same netlist over
   every code and over temperature. doc/sweeps.md holds its tables.
 - **model**: asclowpass/model.py, built at each corner from the block runs of the model bench.
@@ -196,337 +185,37 @@ The figures come from three kinds of run, named in each table:
 Electrical characteristics
 --------------------------
 
-Rows of the specification, at the code that each corner's search picked. Min and max are over
-tt, ss, ff, ss_bcs and ff_wcs, and typ is tt. Source: CI, extracted OTA in the schematic filter.
+Every row at the code that each corner's search picked, with the mismatch rows and the figures
+that the benches print beside them. Source: CI (extracted OTA in the schematic filter); the
+tables are generated, not typed.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 10 10 10 26
+.. include:: results.rst
 
-   * - row
-     - limit
-     - min
-     - typ
-     - max
-     - notes
-   * - f3db_trimmed: f\_-3dB at 27 C, worst of 1.08, 1.2 and 1.32 V
-     - 950 to 1050 Hz
-     - 976.3 Hz
-     - 979.7 Hz
-     - 1017.3 Hz
-     - min at ff, max at ss
-   * - f3db_drift: 0 to 70 C at the 27 C code
-     - at most 10%
-     - 0.60%
-     - 2.37%
-     - 3.03%
-     - max at ss
-   * - thd: 60 mVpp at 250 Hz
-     - at most 1%
-     - 0.034%
-     - 0.051%
-     - 0.080%
-     - max at ss_bcs
-   * - thd_100mvpp (stretch): 100 mVpp at 250 Hz
-     - at most 1%
-     - 0.094%
-     - 0.143%
-     - 0.225%
-     - max at ss_bcs
-   * - noise: output, 1 Hz to 1 kHz, from .noise
-     - at most 300 uVrms
-     - 170.8 uVrms
-     - 186.3 uVrms
-     - 208.7 uVrms
-     - max at ff
-   * - noise_200uv (stretch)
-     - at most 200 uVrms
-     - 170.8 uVrms
-     - 186.3 uVrms
-     - 208.7 uVrms
-     - missed at ff; the stretch row gates nothing
-   * - offset: untrimmed output offset sigma, 30 fixed-seed samples
-     - at most 20 mV
-     -
-     - 7.80 mV
-     -
-     - tt only
-   * - supply_current: 1.2 V, 27 C
-     - at most 0.6 uA
-     -
-     - 0.442 uA
-     -
-     - tt only; 0.388 to 0.539 uA over the corners (enable bench, EN high)
-   * - startup: 1 ms ramp to 1% settling
-     - at most 20 ms
-     - 2.20 ms
-     - 2.35 ms
-     - 2.54 ms
-     - max at ss and ss_bcs
-   * - function: gain of a 100 Hz tone
-     - -1 to +1 dB
-     - -0.14 dB
-     - -0.09 dB
-     - +0.12 dB
-     - function_tt is the same figure at tt alone
-   * - stopband: 10 kHz against 100 Hz
-     - at least 30 dB
-     - 42.5 dB
-     - 42.9 dB
-     - 43.4 dB
-     -
-   * - cmfb_stability: phase margin of the worse CM loop
-     - at least 45 deg
-     - 67.0 deg
-     - 70.0 deg
-     - 73.0 deg
-     - min at ff
-   * - model_agreement: model f\_-3dB against transistors
-     - at most 5%
-     - 0.04%
-     - 0.14%
-     - 0.14%
-     - model against CI's transistors at the same code
+Notes on the rows
+~~~~~~~~~~~~~~~~~
 
-The project's own rows keep the cases of the design review (doc/design_review.rst) and bound
-the model. Source: CI, extracted OTA in the schematic filter.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 10 10 10 22
-
-   * - row
-     - limit
-     - min
-     - typ
-     - max
-     - notes
-   * - pair_saturation: V_S - V_D of the pair
-     - at least 118 mV
-     - 128 mV
-     - 213 mV
-     - 283 mV
-     - min at ff and ff_wcs
-   * - g1_g3_match: G1 against G3
-     - within 0.3 dB
-     - -0.19 dB
-     - -0.12 dB
-     - +0.09 dB
-     -
-   * - trim_unit_leak: an off trim unit against an on unit
-     - at most 1%
-     - 0.004%
-     - 0.03%
-     - 0.88%
-     - max at ff_wcs
-   * - trim_step: largest step between codes
-     - at most 5.5%
-     - 5.07%
-     - 5.25%
-     - 5.27%
-     -
-   * - trim_monotonic: I_B rises with every code
-     - 1
-     - 1
-     - 1
-     - 1
-     -
-   * - trim_code_range: picked code
-     - 2 to 13
-     - 1
-     - 7
-     - 14
-     - open at ss_bcs and ff_wcs (below)
-   * - bias_supply: I_B from 1.08 to 1.32 V, code held
-     - at most 1%
-     - 0.23%
-     - 0.23%
-     - 1.15%
-     - open at ff_wcs (below)
-   * - buffer_headroom: across the buffer's source
-     - at least 150 mV
-     - 314 mV
-     - 506 mV
-     - 720 mV
-     -
-   * - enable_off_current: EN low, whole IP
-     - at most 10 nA
-     - 0.19 nA
-     - 0.73 nA
-     - 7.64 nA
-     - max at ff
-   * - enable_resettle: EN high again, to 1%
-     - at most 5 ms
-     - 1.13 ms
-     - 1.26 ms
-     - 1.43 ms
-     -
-   * - enable_restart_current: supply current after restart
-     - within 2%
-     - 0.004%
-     - 0.017%
-     - 0.028%
-     -
-   * - output_cm_corners: output common mode, inputs at rest
-     - 0.5 to 0.85 V
-     - 0.555 V
-     - 0.665 V
-     - 0.748 V
-     - min at ff_wcs, max at ss_bcs
-   * - cm_step: overshoot after a 20 mV VCM step
-     - at most 10%
-     -
-     - 1.26%
-     -
-     - tt only
-   * - startup_ramps: 10 us and 10 ms ramps
-     - at most 20 ms
-     - 1.25 ms
-     -
-     - 11.55 ms
-     - ss and ff, from the start of the ramp
-   * - startup_enable_timing: EN at 5 ms and 11 ms of a 10 ms ramp
-     - at most 20 ms
-     - 9.81 ms
-     -
-     - 12.54 ms
-     - ss and ff, from the start of the ramp
-   * - model_noise_agreement: model noise against transistors
-     - at most 5%
-     - 0.10%
-     - 0.21%
-     - 0.31%
-     - the model's noise is an estimate from the blocks' .noise densities
-   * - model_thd_agreement: model THD at 60 mVpp against transistors
-     - at most 25%
-     - 5.1%
-     - 5.1%
-     - 18.2%
-     - no mismatch; max at ss_bcs
-   * - model_pass_gain: the model's pass-band gain
-     - -0.5 to +0.5 dB
-     - -0.29 dB
-     - -0.18 dB
-     - +0.07 dB
-     - min at ff_wcs
-
-Two of the project's rows are open in signoff/pending, each after three recorded attempts
-(doc/design_notes.rst, Enable and trim rework). trim_code_range asks for two spare codes at
-each end, and the picked codes run from 1 (ss_bcs) to 14 (ff_wcs). Both crossings still keep
-about 10% of f\_-3dB between the end code and the edge of the 950 to 1050 Hz window (951.6 Hz at
-code 0 at ss_bcs, 1049.9 Hz at code 15 at ff_wcs, 27 C and 1.2 V, sweeps). bias_supply reads
-1.15% at ff_wcs, while f3db_trimmed holds over the same supply range there.
-
-Mismatch
-~~~~~~~~
-
-Fixed-seed samples from CI, each at the code that its own search picked.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 10 10 16 36
-
-   * - row
-     - corner
-     - samples
-     - limit
-     - spread (min to max, sigma)
-   * - f3db_trimmed_mismatch
-     - ss
-     - 12
-     - 950 to 1050 Hz
-     - 979.6 to 1012.8 Hz, 11.7 Hz (codes 10 to 12)
-   * - f3db_trimmed_mismatch
-     - ff
-     - 12
-     - 950 to 1050 Hz
-     - 980.0 to 1025.0 Hz, 16.9 Hz (codes 4 to 5)
-   * - f3db_trimmed_mismatch
-     - ss_bcs
-     - 12
-     - 950 to 1050 Hz
-     - 979.2 to 1024.9 Hz, 17.2 Hz (codes 0 to 2)
-   * - f3db_trimmed_mismatch
-     - ff_wcs
-     - 12
-     - 950 to 1050 Hz
-     - 981.2 to 1018.7 Hz, 15.0 Hz (codes 13 to 15)
-   * - thd_mismatch (60 mVpp)
-     - tt
-     - 10
-     - at most 1%
-     - 0.073 to 0.121%, 0.017%
-   * - output_cm
-     - ss
-     - 10
-     - 0.5 to 0.85 V
-     - 0.710 to 0.723 V, 5.2 mV
-   * - buffer_headroom_mismatch
-     - ss
-     - 10
-     - at least 150 mV
-     - 319.1 to 322.0 mV, 0.9 mV
-   * - cmfb_stability_mismatch
-     - ff
-     - 10
-     - at least 45 deg
-     - 66.4 to 67.7 deg, 0.4 deg
-   * - cmfb_stability_mismatch
-     - ff_wcs
-     - 10
-     - at least 45 deg
-     - 70.7 to 73.8 deg, 1.0 deg
-   * - startup_mismatch
-     - ss
-     - 10
-     - at most 20 ms
-     - 2.50 to 2.63 ms, 0.04 ms
-   * - offset
-     - tt
-     - 30
-     - sigma at most 20 mV
-     - 7.80 mV sigma
-
-Supply current and enable
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The enable bench starts the IP at its picked code, holds EN low for 5 ms once the output has
-settled, and averages the supply current over the last 2 ms of that window. Source: CI, a
-transient, because an operating point with EN low converges only through ngspice's transient
-fallback.
-
-.. list-table::
-   :header-rows: 1
-
-   * - supply current
-     - tt
-     - ss
-     - ff
-     - ss_bcs
-     - ff_wcs
-   * - EN high
-     - 441.7 nA
-     - 425.5 nA
-     - 483.6 nA
-     - 388.4 nA
-     - 538.5 nA
-   * - EN low
-     - 0.73 nA
-     - 0.20 nA
-     - 7.64 nA
-     - 0.19 nA
-     - 7.53 nA
-
-After EN rises again the output settles to 1% within 1.43 ms, and the supply current returns
-within 0.03% of its value before EN fell.
-
-Output common mode
-~~~~~~~~~~~~~~~~~~
-
-With the inputs at rest the output common mode is 0.665 V at tt, and 0.555 V (ff_wcs) to
-0.748 V (ss_bcs) over the corners (CI, row output_cm_corners). Ten mismatch samples at ss spread
-it from 0.710 to 0.723 V. The buffer keeps at least 314 mV across its current source
-(buffer_headroom), so a 100 mVpp differential output swings with room to spare at 1.08 V.
+- Two of the project's rows are open in signoff/pending, each after three recorded attempts
+  (doc/attempts/). trim_code_range asks for two spare codes at each end, and the picked codes
+  run from @CODE_SSBCS@ (ss_bcs) to @CODE_FFWCS@ (ff_wcs). bias_supply reads @BIAS_SUPPLY@% at
+  ff_wcs, while f3db_trimmed holds over the same supply range there.
+- The sampling rows with the hold capacitor reset to VSS before each track phase
+  (sample_error_reset, sample_common_mode) are open in signoff/pending: the PMOS followers'
+  20 nA sources recharge 2 pF too slowly. Into a sampling ADC whose capacitor keeps its last
+  sample (8 kS/s, 62.5 us of tracking through a transmission gate onto 2 pF) the held sample is
+  within sample_error_keep of the fixed-load output, which is the condition that the IP
+  supports.
+- Every simulation puts 1e13 ohm from each node to ground (ngspice's rshunt, 0.1 pA/V), so that
+  the operating points converge (doc/design_notes.rst, Leakage-held nodes of the input stage).
+  The pins' currents with EN high or low, below 1e-3 nA, are mostly that shunt; the thick-oxide
+  gates themselves draw about 1e-7 nA.
+- The supply current rows count every pin: VDD, EN and the four TRIM pins, each by magnitude.
+  The off current comes from a transient of the whole IP (enable bench), because an operating
+  point with EN low converges only through ngspice's transient fallback.
+- The input stage's V_IH and V_IL come from DC sweeps of one stage (bench pin_input): a ramp
+  of a volt a millisecond already moves them at ss and 0 C, where the stage switches in weak
+  inversion. In the whole IP, EN steps from VSS to VDD and back in 2 ms steps (bench inputs),
+  and each TRIM pin is swept from its rails to VDD/2 with the IP's operating point carried from
+  the rail code.
 
 Plots
 -----
@@ -590,43 +279,10 @@ and the two members of each differential pair of nets have the same neighbours:
        neighbours (VSS INP INN VSS, VDD OUTP M1 VDD M2 OUTN VDD), and the Metal1 stubs of both
        nets of a pair reach equally deep into the channel.
 
-The cell's own rows, from ``signoff run signoff/ota.toml`` (SIGNOFF PASS, extracted layout,
-parasitics "c", commit 25efb2d):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 14 13 13
-
-   * - row
-     - limit
-     - tt
-     - ss
-     - ff
-   * - g_ota: differential transconductance at code 7
-     - 31.5 to 39.3 nS
-     - 35.63
-     - 33.31
-     - 37.18
-   * - coupling_asymmetry: worst difference of a pair's coupling to a third net
-     - at most 0.5 fF
-     - 0.406
-     - 0.406
-     - 0.406
-   * - centroid_distance: matched groups
-     - at most 0.1 um
-     - 0.000
-     - 0.000
-     - 0.000
-   * - tie_distance: N+ to substrate tie (LU.b)
-     - at most 20 um
-     - 9.101
-     - 9.101
-     - 9.101
-   * - wide_spacing: spaces beside wide lines
-     - 0
-     - 0
-     - 0
-     - 0
+The cell's own rows (g_ota, coupling_asymmetry, centroid_distance, tie_distance, wide_spacing)
+are in the table "The drawn OTA alone" of doc/results.rst, from ``signoff run
+signoff/ota.toml`` inside the same CI run (extracted layout, parasitics "c"), whose area figure
+is ota.area_um2 = @OTA_AREA@ um^2.
 
 The same run finds DRC and LVS clean and catches the planted one-well fault. The kit's KLayout DRC
 deck with its antenna rules (``make kit-drc``) finds no error on the same GDS, with the fill
@@ -714,53 +370,13 @@ model at each corner from block runs on CI's netlist:
      - 32 OTA copies under the kit's mismatch models, one fixed seed
 
 It also picks the code as the trim bench does and runs the whole filter's AC, .noise and a
-60 mVpp transient at that code, and prints the model's figures beside the transistors'. From CI:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss
-     - ff
-     - ss_bcs
-     - ff_wcs
-   * - f\_-3dB, transistors / model (Hz)
-     - 981.1 / 979.7
-     - 993.3 / 992.1
-     - 978.8 / 978.4
-     - 980.5 / 979.2
-     - 995.2 / 994.5
-   * - noise, transistors / model (uVrms)
-     - 186.3 / 185.9
-     - 170.8 / 170.6
-     - 208.7 / 208.1
-     - 189.2 / 189.0
-     - 188.3 / 187.8
-   * - THD at 60 mVpp, transistors / model (%)
-     - 0.051 / 0.048
-     - 0.050 / 0.057
-     - 0.048 / 0.041
-     - 0.080 / 0.065
-     - 0.034 / 0.037
-   * - G1, G3 (nS)
-     - 35.0, 35.6
-     - 39.5, 39.5
-     - 31.4, 32.1
-     - 32.4, 32.0
-     - 38.5, 39.6
-   * - n_b of G3
-     - 8.49
-     - 8.64
-     - 8.12
-     - 8.34
-     - 8.27
-   * - OTA offset sigma (mV)
-     - 5.22
-     - 5.28
-     - 5.13
-     - 5.43
-     - 5.05
+60 mVpp transient at that code, and prints the model's figures beside the transistors'. The
+table "Model against the transistors" of doc/results.rst gives them at each corner from CI.
+Each group of the block deck's copies (AC, DC sweep, noise) has its own ptat_ref and
+trim_mirror, loaded by exactly the gates of the IP, because thin-oxide gates tunnel from the bias
+lines and a heavier load moves the masters' current (doc/design_notes.rst, The model drifted
+from the transistors). Every copy starts its operating point from the node voltages of its
+counterpart in the whole IP at the same corner and code.
 
 The model's noise is an estimate from the blocks' .noise densities, as is the transistors'
 figure, which comes from .noise of the whole IP. ngspice's devices make no noise in a transient.

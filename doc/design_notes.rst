@@ -456,8 +456,17 @@ Input stage sized from ramps
 Leakage-held nodes of the input stage
    With the pin at a rail one of the stage's two inner nodes (NX or PX) is held by subthreshold
    current alone, at the leakage level at ss and 0 C, and the whole IP's operating point fell back
-   to ngspice's transient op at ss_bcs and ff_wcs. The simulator options now put 1e14 ohm from
-   every node to ground (rshunt, 10 fA/V, a hundredth of the default gmin of 1 pS).
+   to ngspice's transient op at ss_bcs and ff_wcs. The simulator options first put 1e14 ohm
+   from every node to ground (rshunt). The first CI run with the input stages then failed at ss:
+   the operating point of mismatch sample 5 fell back (offset and startup benches), and the
+   startup transient at ss lost its time step 6 us after EN rose. Over the first operating point
+   of every distinct whole-IP run of that CI (109 decks), and over the startup bench at ss,
+   ss_bcs and ff with its mismatch samples (45 runs, whose later operating points at the
+   corner's temperature are the hardest), the fallbacks were: no shunt 6 of 109; 1e14 ohm 1 of
+   109 and 2 of 45; 1e15 ohm 23 of 45; 1e16 ohm none of 109 but 12 of 45, and the model bench's
+   filter run at two corners; 1e13 ohm none of either. The options hold 1e13 ohm (0.1 pA/V),
+   which adds at most a few pA to any current the rows read. Why the outcome swings so with the
+   shunt was not found; each setting changes the path of gmin and source stepping.
 
 Code search without a supply
    When the corner's operating point falls back to a transient op, ngspice reports the state at
@@ -497,6 +506,27 @@ Bias operating point in the start-up's transient state
    then held by leakage, is gone from the bench; the off current comes from the enable bench's
    transient of the whole IP.
 
+Operating point of the model's block deck
+   With a ptat_ref and a trim_mirror for each group of copies, the block deck's operating point at
+   ss and ss_bcs fell back to ngspice's transient op and stopped (first CI run with the change).
+   One reference with current copies into three trim_mirrors, and one bias set whose voltages
+   ideal sources copy to the DC and noise groups, fell back as well, at ss and in the DC sweep at
+   four corners; so did the deck as it stood before the change, once the input stages were in.
+   Removing groups of copies showed no culprit: the bias with the AC copies converged, and adding
+   any other group tipped it. The model bench now prints every node of the whole IP's operating
+   point in its filter run, at the same corner and code, and starts the block deck's and the
+   offset deck's copies from their counterparts' voltages by .nodeset (block_nodesets in
+   asclowpass/model_bench.py). That left ff_wcs falling back, so a deck whose operating point
+   falls back runs again with the next of a fixed list of shunts (1e14, 1e12, 1e15 ohm), and the
+   bench stops when none converges on its own.
+
+Offset from a transient
+   The offset bench took the output's DC state from the last 2 ms of an 8 ms transient after the
+   supply ramp, 45 runs a CI. An operating point at the picked code gives the same figures (offset
+   sigma of 30 samples at tt 5.5006 mV from the transient, 5.5007 mV from the operating point)
+   in a fraction of the time, so the bench now takes the operating point, and stops when VDD or
+   the supply current shows a fallback or a dead reference.
+
 The model drifted from the transistors
    model_agreement read 0.04 to 0.14% at 1e8377a and 0.45 to 1.22% after the CMFB tails moved
    from PB_FIX to PB_OTA (ff: transistors 1034.2 Hz, model 1021.7 Hz). The model's block deck fed
@@ -504,9 +534,9 @@ The model drifted from the transistors
    carried three OTAs and six CMFB tails against the IP's three OTAs and two tails, and PB_IN three
    G1 copies against one. Thin-oxide gates tunnel from the bias lines, and the extra gate current
    on a master moved its current: g1 read 32.88 nS in the block deck against 33.69 nS with the
-   IP's load. Each group of copies now has its own bias set (ptat_ref and trim_mirror), loaded
-   by exactly the IP's gates: spare OTAs and buffers make up the count, and each CMFB steers two
-   OTAs as in the IP. model_agreement at ff now reads 0.03% (model bench, schematic).
+   IP's load. Each group of copies now has its own ptat_ref and trim_mirror, loaded by exactly
+   the IP's gates: spare OTAs make up the count, and each CMFB steers two OTAs as in the IP.
+   model_agreement at ff read 0.03% with this change (model bench, schematic).
 
 Pair coupling in the drawn OTA
 ------------------------------

@@ -343,9 +343,11 @@ they name the sign-off run inside .ci/run.
        a p+ ring round the pair's wells, and symmetric wiring. The drawing primitives moved to
        tools/layout/draw.py.
      - rules bench, row centroid_distance (at most 0.1 um): 0.000 um over seven groups.
-       Wiring capacitance of D1/D2 within 1.4% (16% before), C1/C2 within 0.5%. Offset bench, 30
-       samples at tt: sigma 5.74 mV before the redraw and 7.10 mV after, both with the new source
-       sizes; the kit's mismatch model has no gradient, so the redraw cannot lower it there.
+       Wiring capacitance of D1/D2 within 1.4% (16% before), C1/C2 within 0.5%. Offset sigma,
+       30 samples at tt: @OFFSET@ in the CI run named in the fourth round. The 5.74 and 7.10 mV
+       once given here for before and after the redraw were not reproduced by the same bench on
+       the commit that recorded them (4.97 mV) and are withdrawn (RV-15); the kit's mismatch
+       model has no gradient, so a redraw cannot lower it there.
    * - RV-11
      - The README began with the tools and the layout of the repository, not with what the IP
        is.
@@ -370,6 +372,109 @@ they name the sign-off run inside .ci/run.
        with their wells on their sources.
      - As RV-5. startup, startup_ramps and startup_enable_timing met at ss and ss_bcs (1.08 V,
        0 C): 2.5 ms, at most 11.5 ms and at most 12.5 ms.
+
+Fourth round: input pins, the demo, records, the model and operating points
+-----------------------------------------------------------------------------
+
+Runs of the whole IP outside the project's benches showed what a pin left between the rails
+does, and a fresh clone showed the demo failing (RV-12 to RV-17; RV-18, the drawn OTA's remaining
+asymmetries, follows in its own section). The plan's paragraph on the input pins was reviewed
+with the plan (design review of the plan, "Review of the input pins and the sampling drive").
+Figures in the last column are from the CI run on a clean clone of commit @COMMIT@ (``signoff
+run signoff/asclowpass.toml`` inside .ci/run, OTA extracted), unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it, and its result
+   * - RV-12
+     - Separate transients of the whole IP at code 7 with EN held between the rails: at ff the
+       IP was off (below 10 nA) only up to 0.25 VDD and fully on only from 0.83 VDD, and from
+       about 0.45 to 0.67 VDD the reference oscillated (PG between 1.01 and 1.32 V) and the IP
+       drew up to 5.8 uA, 10.8 times its 538 nA. The PG clamp and the master clamps took EN
+       directly while the series switches took ENB from an inverter with another threshold.
+     - serious
+     - One Schmitt-trigger input stage of sg13_hv devices for EN (ip/pin_input.spice), whose
+       rail-to-rail outputs ENI and ENB alone drive every gate that EN controls. Inputs 0.3/20 um
+       (NMOS) and 0.3/8 um (PMOS), feedback devices 0.3/120 um, 6 and 15 times weaker, sized from
+       DC sweeps at ss and ff.
+     - Bench inputs (EN in 29 steps of 2 ms from VSS to VDD and back, after the supply ramp, at
+       every corner): row en_between_rails (at most 10% above the enabled current) @EN_EXCESS@;
+       en_on_level at 0.7 VDD (within 2%) @EN_ON@; en_off_level at 0.3 VDD (at most 10 nA)
+       @EN_OFF@; en_pin_levels_current @EN_PIN@. Bench pin_input: input_vih (at most 0.7 VDD)
+       @VIH@, input_vil (at least 0.3 VDD) @VIL@, input_stage_current (at most 50 nA) @STAGE@.
+   * - RV-13
+     - At tt with one TRIM pin at VDD/2 and the others at code 7 or 8, f\_-3dB fell to 263 to
+       514 Hz, below code 0 (723 Hz): the bit's inverter output was already near VSS, so the
+       pass device was fully on while the pull-up, driven by the pin itself, was partly on, and
+       current flowed from VDD into the trim master's diode.
+     - serious
+     - Each TRIM pin has its own input stage, and the pass device and the pull-up of each bit take
+       its two complementary outputs, so they are never on together.
+     - Bench inputs, each pin in turn swept from VSS and from VDD to VDD/2 with the others at the
+       picked code: row trim_pin_levels (I_B at 0.3 and 0.7 VDD against the rail, within 0.5%)
+       @TRIM_LEVEL@; input_pin_levels_current (at most 1 nA) @TRIM_PIN@. At VDD/2 each pin keeps
+       the code from which it came (doc/results.rst, the input table). The bench takes I_B rather
+       than f\_-3dB because an operating point at 0.3 VDD for TRIM2 at ss did not converge from
+       scratch (doc/design_notes.rst, A TRIM pin at 0.3 VDD without an operating point).
+   * - RV-14
+     - ``make demo`` on a fresh clone stopped with "unknown subckt ... sg13_hv_pmos": the demo's
+       deck loaded only the lv models.
+     - serious
+     - tools/demo.py loads the hv models as well and picks its code with benches/pick_code.ctl.
+       .ci/run runs ``make demo`` on the clean clone and checks that build/demo/response.png
+       exists and that the printed f\_-3dB lies within the f3db_trimmed limits.
+     - .ci/run: @DEMO@.
+   * - RV-15
+     - The datasheet and this review gave the offset sigma as 5.74 mV before the OTA redraw and
+       7.10 mV after, while CI at b48c40c and the same bench at the commit that wrote the record
+       gave 4.97 mV; the README still said 7.80 mV. The datasheet gave the drawn OTA as 63.6 by
+       259.9 um against 68.4 by 219.1 um in the GDS, and both tables carried a note that they
+       predated four design changes.
+     - minor
+     - tools/results.py writes the README's table and doc/results.rst (rows, mismatch spreads,
+       the drawn OTA's rows and the figures beside them) from one whole run, and the datasheet
+       includes it. ``make results RUN=...`` names the run. The stale notes are gone. The
+       before-and-after offset figures of RV-10 are not renewed: the drawing before the redraw
+       no longer exists in the project.
+     - This commit's README, datasheet and doc/results.rst, from the CI run named above. Offset
+       sigma, 30 samples at tt: @OFFSET@. Drawn OTA: @OTA_AREA@ um^2 (ota.area_um2). tests/
+       test_results.py covers the generator (reading, worst case, markers, a missing figure).
+   * - RV-16
+     - model_agreement read 0.04 to 0.14% at 1e8377a and 0.45 to 1.22% later (ff: transistors
+       1035.26 Hz, model 1022.67 Hz), still within its 5% limit.
+     - minor
+     - The cause was the CMFB tails' move from PB_FIX to PB_OTA: the model's block deck fed its
+       three OTA copies and six CMFBs from one bias set, so PB_OTA carried three more CMFB
+       tails than in the IP and PB_IN three G1 copies, and the thin-oxide gates' tunnelling
+       current moved the masters (g1 32.88 nS against 33.69 nS at ff). Each group of copies now
+       has its own ptat_ref and trim_mirror, loaded by exactly the IP's gates (spare OTAs make
+       up the count). The copies start from the whole IP's node voltages (.nodeset), since the
+       deck's operating point failed at ss from scratch. The planted pb_in_ota_fingers fault,
+       whose block deck found no DC operating point on the faulted copy, is caught again.
+     - Row model_agreement @MODEL_AGREE@. Fault pb_in_ota_fingers caught by model_pass_gain in
+       the same run (@FAULT@).
+   * - RV-17
+     - signoff noted that the bias and sampling benches' operating points converged only by
+       ngspice's transient fallback. In the sampling bench the clocks came from ideal sources
+       while the IP ramped; in the bias bench the operating point at ff and 1.08 V stopped in the
+       start-up's transient state (KICK low, 154 nA in IREF, bias_supply 90%), and the one with
+       EN low had every node of the NMOS stacks held by leakage alone.
+     - serious
+     - Sampling bench: the clocks come from inverters on the ramped supply, and its operating
+       point converges on its own. Bias bench: a .nodeset of the running reference (KICK, PG,
+       the NMOS stack and IREF) starts Newton's iterations, and every operating point converges
+       on its own; the EN-low operating point is gone, and the off current comes from the enable
+       bench's transient of the whole IP (enable_off_current). Each bench says which it is.
+     - bias bench at all five corners, no transient fallback: bias_supply @BIAS_SUPPLY@ (open
+       at ff_wcs after three recorded attempts, as before), trim_step @TRIM_STEP@. Sampling bench:
+       sample_error_keep @SAMPLE_KEEP@. The run's log holds no "Transient op started" in the bias,
+       sampling and inputs benches (@FALLBACKS@).
 
 The drawn OTA's remaining asymmetries
 -------------------------------------

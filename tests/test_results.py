@@ -74,3 +74,43 @@ def test_readme_markers_must_exist():
     text = f"a\n{results.README_BEGIN}\nold\n{results.README_END}\nb"
     assert "new" in results.replace_between(text, results.README_BEGIN, results.README_END, "new")
     assert "old" not in results.replace_between(text, results.README_BEGIN, results.README_END, "new")
+
+
+def write_bench_logs(build, skip=None):
+    # every figure of FIGURE_TABLES at every corner, and a model.json for each corner
+    for title, bench, lines in results.FIGURE_TABLES:
+        for corner in results.CORNERS:
+            folder = results.bench_folder(build, bench, corner)
+            folder.mkdir(parents=True, exist_ok=True)
+            names = []
+            for label, figure, digits in lines:
+                names += list(figure) if isinstance(figure, tuple) else [figure]
+            text = "".join(f"{name} = 1.5\n" for name in names if name != skip)
+            (folder / "post.log").write_text(text)
+    for corner in results.CORNERS:
+        folder = results.bench_folder(build, "model", corner)
+        folder.mkdir(parents=True, exist_ok=True)
+        record = {"ip": {}, "figures": {}, "blocks": {}}
+        for label, section, name, digits in results.MODEL_LINES:
+            record[section][name] = 2.0
+        (folder / "model.json").write_text(results.json.dumps(record))
+
+
+def test_figure_tables_cover_every_corner(tmp_path):
+    write_bench_logs(tmp_path)
+    text = "\n".join(results.figure_tables(tmp_path))
+    assert "1.500 / 1.500" in text
+    assert text.count("     - 2.00") >= len(results.CORNERS)
+
+
+def test_a_missing_figure_stops_the_tables(tmp_path):
+    write_bench_logs(tmp_path, skip="hysteresis_mv")
+    with pytest.raises(ValueError, match="hysteresis_mv"):
+        results.figure_tables(tmp_path)
+
+
+def test_a_missing_model_record_stops_the_tables(tmp_path):
+    write_bench_logs(tmp_path)
+    (results.bench_folder(tmp_path, "model", "ff") / "model.json").unlink()
+    with pytest.raises(ValueError, match="no such file"):
+        results.figure_tables(tmp_path)

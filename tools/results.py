@@ -3,11 +3,17 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import statistics
+import sys
 import tomllib
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from asclowpass.post import read_figures  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "ss_bcs", "ff_wcs"]
 README_BEGIN = "<!-- results: tools/results.py writes the table below -->"
@@ -167,7 +173,7 @@ def rst_table(header, lines, widths=None):
     return out + [""]
 
 
-def filter_rst(rows, values, ota_rows, ota_values, pending, run):
+def filter_rst(rows, values, ota_rows, ota_values, pending, run, build=None):
     nominal = corner_table(rows, values, pending)
     header = ["row", "limit"] + CORNERS + ["status"]
     out = [
@@ -212,7 +218,101 @@ def filter_rst(rows, values, ota_rows, ota_values, pending, run):
             lines.append([name, limit_text(row)] + [number(cells[corner]) if corner in cells else "" for corner in CORNERS[:3]]
                          + [status])
         out += rst_table(["row", "limit"] + CORNERS[:3] + ["status"], lines)
+    if build is not None:
+        out += ["Figures beside the rows", "~~~~~~~~~~~~~~~~~~~~~~~", "",
+                "Figures that the benches print at each corner of the same run, at the picked code.", ""]
+        out += figure_tables(build)
     return "\n".join(out)
+
+
+# Tables of figures that the benches print beside their rows: (title, bench, lines), each line
+# (label, figure name or names, digits). A figure missing at a corner stops the script.
+FIGURE_TABLES = [
+    ("Input stage alone (DC sweeps of one stage)", "pin_input", [
+        ("V_IH, rising input (V)", "vih_v", 3),
+        ("V_IH as a share of VDD", "vih_share", 3),
+        ("V_IL, falling input (V)", "vil_v", 3),
+        ("V_IL as a share of VDD", "vil_share", 3),
+        ("hysteresis (mV)", "hysteresis_mv", 1),
+        ("stage current, output high, largest (nA)", "idd_high_max_na", 2),
+        ("stage current, output low, largest (nA)", "idd_low_max_na", 2),
+    ]),
+    ("Whole IP with EN and the TRIM pins between the rails", "inputs", [
+        ("current with EN at VDD (nA)", "en_idd_on_na", 1),
+        ("largest current over the EN steps against EN at VDD (%)", "en_idd_excess_pct", 2),
+        ("current with EN at 0.7 VDD against EN at VDD (%)", "en_on_error_pct", 4),
+        ("current with EN at 0.3 VDD (nA)", "en_off_na", 2),
+        *[(f"I_B, TRIM{pin} at VDD/2 from below / from above (nA)",
+           (f"trim{pin}_50_up_ib_na", f"trim{pin}_50_down_ib_na"), 3) for pin in range(4)],
+        ("worst TRIM pin at 0.3 or 0.7 VDD against its rail (%)", "trim_level_error_pct", 4),
+    ]),
+    ("Supply current and enable (enable bench, a transient of the whole IP)", "enable", [
+        ("EN high, every pin counted (nA)", "idd_on_na", 1),
+        ("EN low, every pin counted (nA)", "idd_off_na", 2),
+        ("largest current into EN or a TRIM pin, EN low (nA)", "pin_current_off_na", 6),
+        ("back to 1% after EN rises (ms)", "resettle_ms", 2),
+    ]),
+]
+
+# the model against the transistors, from each corner's model.json: (label, section, name, digits)
+MODEL_LINES = [
+    ("picked code", "ip", "code", 0),
+    ("f_-3dB, transistors (Hz)", "ip", "f3db_hz", 1),
+    ("f_-3dB, model (Hz)", "figures", "f3db_hz", 1),
+    ("noise, transistors (uVrms)", "ip", "noise_uvrms", 1),
+    ("noise, model (uVrms)", "figures", "noise_uvrms", 1),
+    ("THD at 60 mVpp, transistors (%)", "ip", "thd_pct", 3),
+    ("THD at 60 mVpp, model (%)", "figures", "thd_pct", 3),
+    ("pass-band gain, model (dB)", "figures", "gain_db", 3),
+    ("G1 (nS)", "blocks", "g1_ns", 2),
+    ("G3 (nS)", "blocks", "g3_ns", 2),
+    ("n_b of G3", "blocks", "n_b3", 2),
+    ("OTA offset sigma, 32 copies (mV)", "blocks", "ota_offset_sigma_mv", 2),
+]
+
+
+def bench_folder(build, bench, corner):
+    return build / "asclowpass" / "spec" / bench / corner
+
+
+def figure_text(figures, names, digits):
+    names = names if isinstance(names, tuple) else (names,)
+    for name in names:
+        if name not in figures:
+            raise ValueError(f"no figure {name}")
+    return " / ".join(f"{figures[name]:.{digits}f}" for name in names)
+
+
+def figure_tables(build):
+    out = []
+    for title, bench, lines in FIGURE_TABLES:
+        figures = {corner: read_figures(bench_folder(build, bench, corner) / "post.log") for corner in CORNERS}
+        rows = []
+        for label, names, digits in lines:
+            try:
+                rows.append([label] + [figure_text(figures[corner], names, digits) for corner in CORNERS])
+            except ValueError as error:
+                raise ValueError(f"{bench}: {label}: {error}") from None
+        out += [title, "~" * len(title), ""] + rst_table(["figure"] + CORNERS, rows)
+
+    title = "Model against the transistors (model bench)"
+    records = {}
+    for corner in CORNERS:
+        path = bench_folder(build, "model", corner) / "model.json"
+        if not path.is_file():
+            raise ValueError(f"{path}: no such file")
+        records[corner] = json.loads(path.read_text())
+    rows = []
+    for label, section, name, digits in MODEL_LINES:
+        cells = []
+        for corner in CORNERS:
+            value = records[corner].get(section, {}).get(name)
+            if not isinstance(value, (int, float)):
+                raise ValueError(f"model.json at {corner} has no {section}.{name}")
+            cells.append(f"{value:.{digits}f}")
+        rows.append([label] + cells)
+    out += [title, "~" * len(title), ""] + rst_table(["figure"] + CORNERS, rows)
+    return out
 
 
 def readme_table(rows, values, pending):
@@ -256,7 +356,7 @@ def main():
     pending = read_pending("signoff/pending")
     missing = [name for name, row in rows.items() if name not in values and not row.get("stretch")]
     run = {"name": args.run, "source": f"{args.build}/*/spec/values.csv"}
-    args.rst.write_text(filter_rst(rows, values, ota_rows, ota_values, pending, run) + "\n")
+    args.rst.write_text(filter_rst(rows, values, ota_rows, ota_values, pending, run, args.build) + "\n")
     args.readme.write_text(replace_between(args.readme.read_text(), README_BEGIN, README_END, readme_table(rows, values, pending)))
     for name in missing:
         print(f"results: row {name} has no figure in the run")

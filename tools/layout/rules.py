@@ -257,30 +257,44 @@ def wide_spacing(layout, shapes):
 
 # matched devices
 
-def read_schematic(path, cell_name):
-    """Devices of the cell's subcircuit: name -> (kind, gate net, {drain, source} nets)."""
+def cell_lines(path, what, cell_name, dollar_comments):
+    """The lines inside the cell's subcircuit, continuations joined and comments dropped, or None
+    when the netlist has no such subcircuit."""
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
-        raise RuleError(f"can't read the schematic {path}: {error}")
+        raise RuleError(f"can't read the {what} {path}: {error}")
 
     lines = []
     for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
+        if dollar_comments:
+            line = line.split("$")[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line.strip())
 
-    devices, inside = {}, False
+    inside, found, body = False, False, []
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell_name.lower()
+            found = found or inside
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword[0] in "xm":
+        elif inside:
+            body.append(line)
+    return body if found else None
+
+
+def read_schematic(path, cell_name):
+    """Devices of the cell's subcircuit: name -> (kind, gate net, {drain, source} nets)."""
+    devices = {}
+    for line in cell_lines(path, "schematic", cell_name, dollar_comments=True) or []:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword[0] in "xm":
             # nets, then the model or subcircuit, then parameters
             positional = [word.lower() for word in words[1:] if "=" not in word]
             model = positional[-1] if positional else ""
@@ -440,28 +454,13 @@ def spice_number(text):
 
 def read_couplings(path, cell_name):
     """Capacitance between each two nets of the cell's subcircuit, in fF, keyed by a frozenset of net names."""
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise RuleError(f"can't read the netlist {path}: {error}")
-
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-
-    couplings, inside, found = {}, False, False
-    for line in lines:
+    body = cell_lines(path, "netlist", cell_name, dollar_comments=False)
+    if body is None:
+        raise RuleError(f"the netlist {path} has no subcircuit {cell_name}")
+    couplings = {}
+    for line in body:
         words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell_name.lower()
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] == "c":
+        if words[0][0].lower() == "c":
             try:
                 first, second, value = words[1].lower(), words[2].lower(), spice_number(words[3])
             except (IndexError, ValueError):
@@ -470,8 +469,6 @@ def read_couplings(path, cell_name):
                 continue
             key = frozenset((first, second))
             couplings[key] = couplings.get(key, 0.0) + value * 1e15
-    if not found:
-        raise RuleError(f"the netlist {path} has no subcircuit {cell_name}")
     if not couplings:
         raise RuleError(f"the netlist {path} has no capacitors in {cell_name}, so the pairs' coupling "
                         "can't be measured")

@@ -11,7 +11,7 @@ low-frequency Gm-C applications" (title translated from Portuguese, Federal Univ
 ## Block diagram
 
 ```
-             TRIM[3:0]         EN          (decoded on thick-oxide devices)
+             TRIM[3:0]         EN          (one thick-oxide Schmitt-trigger stage a pin)
                 |               |
           +-----v-------+   +---v------+
           | trim_mirror |<--| ptat_ref |   IREF: PTAT current
@@ -27,52 +27,37 @@ low-frequency Gm-C applications" (title translated from Portuguese, Federal Univ
       cmfb on X steers G1 and G3's output sources, cmfb on Y those of G2 and G4
 ```
 
-The five blocks are hand-written transistor-level schematics in ip/, and the OTA is also drawn
-(tools/layout/ota.py) and extracted, so the filter's figures below come from the schematic with
-the four OTAs replaced by the extracted cell. A Python model (asclowpass/model.py), built at each
-corner from block runs, carries the records that are too long for CI. The datasheet,
-doc/datasheet.rst, holds the pins, the operating conditions, every figure with its source and
-run, the model and its long records, and what changed in the port from the 0.35 um process.
+The six blocks (pin_input, ptat_ref, trim_mirror, ota, cmfb, sf_buffer) are hand-written
+transistor-level schematics in ip/, and the OTA is also drawn (tools/layout/ota.py) and extracted,
+so the filter's figures below come from the schematic with the four OTAs replaced by the
+extracted cell. EN and each TRIM pin go through their own Schmitt-trigger input stage, so a pin
+left between the rails still gives one defined state (V_IL and V_IH in doc/results.rst). A Python
+model (asclowpass/model.py), built at each corner from block runs, carries the records that are
+too long for CI. The datasheet, doc/datasheet.rst, holds the pins, the operating conditions,
+every figure with its source and run, the model and its long records, and what changed in the
+port from the 0.35 um process.
 
 ## Results
 
-Every row of the specification at each corner. The OTA is the extracted layout (parasitics "c")
-and the other four blocks are transistor-level schematics. The run is `signoff run
-signoff/asclowpass.toml`, whole, inside `.ci/run` on a clean clone of commit 1e8377a (ngspice 45,
-SG13G2 models from PDK_ROOT). The design has changed since (thick-oxide EN and TRIM decoding,
-CMFB bias from PB_OTA, quieter OTA sources, the redrawn OTA), and this table has not been renewed;
-the section "Changes since the recorded figures" of the datasheet gives what was measured since,
-and signoff/pending lists what is open, including the sampling rows with a reset hold capacitor. Its verdict is SIGNOFF OPEN: every locked
-row is met, and two of the project's own rows stand open in signoff/pending (trim_code_range
-and bias_supply, each after three recorded attempts). The datasheet gives the project's own rows,
-the mismatch spreads, the enable current and the model's figures.
+Every row of the specification at each corner, from one run: `signoff run
+signoff/asclowpass.toml`, whole, inside `.ci/run` on a clean clone of commit @COMMIT@ with an
+empty HOME (ngspice 45, SG13G2 models from PDK_ROOT). The OTA is the extracted layout (parasitics
+"c"); the CMFB, the buffer, the capacitors, the reference, the trim and the input stages are
+transistor-level schematics. `make results RUN="..."` wrote the table below from that run's
+values, and doc/results.rst, which the datasheet includes, with every row of the project as well.
+The verdict is @VERDICT@.
 
 Besides the three locked corners, every row also runs at the two passive crossings, where the
 transistors and the passives pull f_-3dB in opposite directions and the trim reaches its ends:
 ss_bcs (ss, bcs passives, 1.08 V, 0 C) and ff_wcs (ff, wcs passives, 1.32 V, 70 C). Each
 whole-filter bench picks its own trim code first (AC search at 27 C and 1.2 V) and runs at that
-code: 7 at tt, 11 at ss, 4 at ff, 1 at ss_bcs and 14 at ff_wcs.
+code.
 
-| row | limit | tt | ss | ff | ss_bcs | ff_wcs | status |
-|---|---|---|---|---|---|---|---|
-| function_tt: gain of a 100 Hz tone | -1 to +1 dB | -0.09 dB | | | | | met |
-| function: gain of a 100 Hz tone | -1 to +1 dB | -0.09 dB | +0.01 dB | -0.06 dB | +0.12 dB | -0.14 dB | met |
-| stopband: 10 kHz against 100 Hz | at least 30 dB | 42.9 dB | 42.6 dB | 43.2 dB | 43.4 dB | 42.5 dB | met |
-| f3db_trimmed: -3 dB frequency at 27 C, picked code | 950 to 1050 Hz | 979.7 Hz | 1017.3 Hz | 976.3 Hz | 997.3 Hz | 1010.0 Hz | met |
-| f3db_drift: 0 to 70 C at the 27 C code | at most 10% | 2.37% | 3.03% | 0.60% | 2.80% | 1.48% | met |
-| thd: 60 mVpp at 250 Hz | at most 1% | 0.051% | 0.050% | 0.048% | 0.080% | 0.034% | met |
-| thd_100mvpp (stretch) | at most 1% | 0.143% | 0.137% | 0.134% | 0.225% | 0.094% | met |
-| noise: 1 Hz to 1 kHz | at most 300 uVrms | 186.3 | 170.8 | 208.7 | 189.2 | 188.3 uVrms | met |
-| noise_200uv (stretch) | at most 200 uVrms | 186.3 | 170.8 | 208.7 | 189.2 | 188.3 uVrms | missed at ff |
-| offset: sigma, 30 fixed-seed samples | at most 20 mV | 7.80 mV | | | | | met |
-| supply_current: 1.2 V, 27 C | at most 0.6 uA | 0.442 uA | | | | | met |
-| startup: 1 ms ramp to 1% settling | at most 20 ms | 2.35 ms | 2.54 ms | 2.25 ms | 2.54 ms | 2.20 ms | met |
-| cmfb_stability: worse CM loop | at least 45 deg | 70.0 deg | 73.0 deg | 67.0 deg | 68.7 deg | 72.0 deg | met |
-| model_agreement: model f_-3dB against the transistors' | at most 5% | 0.14% | 0.12% | 0.04% | 0.13% | 0.06% | met |
+<!-- results: tools/results.py writes the table below -->
+<!-- results end -->
 
 f3db_trimmed is the -3 dB frequency furthest from 1 kHz over 1.08, 1.2 and 1.32 V at 27 C, with
-the code picked at 1.2 V and then held. The stretch rows gate nothing. noise_200uv misses at ff
-(208.7 uVrms), and the item stands in signoff/pending.
+the code picked at 1.2 V and then held. Stretch rows gate nothing.
 
 ## Use
 
@@ -100,9 +85,13 @@ environment, or else the user's own) and stop with a message naming what is miss
 | `make sweeps` | f_-3dB over every code and over temperature, responses and start-up on transistors, into doc/sweeps.md and its plots (about 11 minutes) |
 | `make long-records` | the model's mismatch THD histograms, long output spectrum and dynamic range, into doc/long_records.md and its plots |
 | `make datasheet` | every plot and generated table of the datasheet (the two targets above and the layout picture) |
+| `make results RUN="the CI run on a clean clone of commit abc1234"` | the README's table and doc/results.rst from the whole run in build/signoff |
+| `make kit-drc`, `make kit-lvs` | the kit's own KLayout DRC (with antenna rules) and LVS decks on the drawn OTA |
 
-`.ci/run` installs what it uses, builds the OTA layout, runs `make check` and prints signoff/pending. On this machine (8
-cores) the whole run took 1002 s on a clean clone, with an empty HOME.
+`.ci/run` installs what it uses, runs `make demo` and checks that it wrote build/demo/response.png
+and an f_-3dB inside the f3db_trimmed limits, then runs `make check` and prints signoff/pending.
+On this machine (8 cores, unloaded) the whole run took @CITIME@ s on a clean clone of commit
+@COMMIT@, with an empty HOME.
 
 ## Layout of the repository
 
