@@ -94,7 +94,9 @@ def fell_back(text):
 
 
 # Shunts to try, in this order, on a block deck whose operating point fell back: the signoff
-# options' own (None), then others. Which shunt lets gmin and source stepping through changes
+# options' own (None), then others. The signoff options' shunt comes first because the whole IP
+# runs with it: with 1e12 ohm first, every corner converged at once but model_agreement read 0.18
+# to 0.52% against 0.04 to 0.12%. Which shunt lets gmin and source stepping through changes
 # from corner to corner (doc/design_notes.rst, Leakage-held nodes of the input stage); a point
 # that converges with any of them is an operating point of the same circuit.
 SHUNT_RETRIES = (None, "1e14", "1e12", "1e15")
