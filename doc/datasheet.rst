@@ -3,13 +3,13 @@ asclowpass datasheet
 
 asclowpass is a 1 kHz second-order Gm-C low-pass filter on IHP SG13G2 (sg13_lv devices). It
 sits ahead of a slow ADC in the vibration and strain channels of a condition-monitoring chip,
-runs from 1.08 to 1.32 V on @IDD_TT@ uA at tt, and drives a 2 pF sampling load on each output.
+runs from 1.08 to 1.32 V on 0.439 uA at tt, and drives a 2 pF sampling load on each output.
 Its four transconductors are the bulk-driven modified symmetrical OTA with composite transistors
 in weak inversion of E. D. C. Cotrim, "An ultra-low-voltage, ultra-low-power CMOS transconductance
 amplifier for low-frequency Gm-C applications" (title translated from Portuguese, Federal
 University of Itajuba, 2011), ported from a 0.35 um n-well process. A PTAT reference and a
 4-bit trim set their current, so that f\_-3dB is trimmed once at 27 C and then moves at most
-@DRIFT_MAX@% from 0 to 70 C.
+2.91% from 0 to 70 C.
 
 The IP has no synthesised logic. The trim code is four static pins set at test, and EN and each
 TRIM pin pass through their own Schmitt-trigger input stage of thick-oxide transistors
@@ -17,7 +17,7 @@ TRIM pin pass through their own Schmitt-trigger input stage of thick-oxide trans
 
 Every figure in this datasheet names its run. The tables of rows and of the figures beside them
 are doc/results.rst, written by ``make results`` from the CI run on a clean clone of commit
-@COMMIT@ and included below.
+90f07bb and included below.
 
 Block diagram
 -------------
@@ -158,8 +158,8 @@ Trim procedure
 At test the code is searched at 27 C and 1.2 V with an AC sweep: codes 0 and 15 first, then a
 binary search between them, and the code whose f\_-3dB lies nearest 1 kHz is kept on the TRIM
 pins. The benches do exactly this in benches/pick_code.ctl before each measurement, so every
-figure below is at the code that the search picked at its own corner (@CODES@).
-The steps between codes are at most @TRIM_STEP@% (trim_step), so the trimmed f\_-3dB
+figure below is at the code that the search picked at its own corner (7 at tt, 11 at ss, 5 at ff, 1 at ss_bcs, 14 at ff_wcs).
+The steps between codes are at most 5.27% (trim_step), so the trimmed f\_-3dB
 lands within 2.7% of 1 kHz before temperature and supply move it. f\_-3dB against code at every
 corner is in doc/sweeps.md.
 
@@ -171,7 +171,7 @@ Sources of the figures
 The figures come from three kinds of run, named in each table:
 
 - **CI**: ``signoff run signoff/asclowpass.toml``, whole, inside ``.ci/run`` on a clean clone of
-  commit @COMMIT@, with an empty HOME. Every filter bench runs the whole IP with the four OTAs
+  commit 90f07bb, with an empty HOME. Every filter bench runs the whole IP with the four OTAs
   replaced by the extracted layout (parasitics "c") and the other blocks (input stages,
   reference, trim, CMFB, buffer and capacitors) as transistor-level schematics, on ngspice 45
   with the SG13G2 models from PDK_ROOT. ``make results`` writes its tables into
@@ -196,7 +196,7 @@ Notes on the rows
 
 - Two of the project's rows are open in signoff/pending, each after three recorded attempts
   (doc/attempts/). trim_code_range asks for two spare codes at each end, and the picked codes
-  run from @CODE_SSBCS@ (ss_bcs) to @CODE_FFWCS@ (ff_wcs). bias_supply reads @BIAS_SUPPLY@% at
+  run from 1 (ss_bcs) to 14 (ff_wcs). bias_supply reads 1.16% at
   ff_wcs, while f3db_trimmed holds over the same supply range there.
 - The sampling rows with the hold capacitor reset to VSS before each track phase
   (sample_error_reset, sample_common_mode) are open in signoff/pending: the PMOS followers'
@@ -282,7 +282,7 @@ and the two members of each differential pair of nets have the same neighbours:
 The cell's own rows (g_ota, coupling_asymmetry, centroid_distance, tie_distance, wide_spacing)
 are in the table "The drawn OTA alone" of doc/results.rst, from ``signoff run
 signoff/ota.toml`` inside the same CI run (extracted layout, parasitics "c"), whose area figure
-is ota.area_um2 = @OTA_AREA@ um^2.
+is ota.area_um2 = 14533 um^2.
 
 The same run finds DRC and LVS clean and catches the planted one-well fault. The kit's KLayout DRC
 deck with its antenna rules (``make kit-drc``) finds no error on the same GDS, with the fill
@@ -550,8 +550,8 @@ resistor sees U_T ln 4 (36 mV) with no slope factor. The resistor is one rppd of
 (about 2.9 MOhm), and IREF is 7.9 nA. Of the kit's poly resistors rppd has the smallest
 temperature coefficient in its models (+170 ppm/K, against -2300 ppm/K for rhigh and
 +3100 ppm/K for rsil), so the resistor adds little drift. I_B is proportional to U_T/R, so U_T
-cancels in G and the drift is left to the resistor and to (n-1)/n. From 0 to 70 C, f\_-3dB at the 27 C code moves 0.60
-to 3.03% over the corners (limit 10%). The length of 219 um centres the trim range between the
+cancels in G and the drift is left to the resistor and to (n-1)/n. From 0 to 70 C, f\_-3dB at the 27 C code moves 0.87
+to 2.91% over the corners (limit 10%, CI). The length of 219 um centres the trim range between the
 passive crossings, where rppd spans 234 to 286 Ohm/sq.
 
 At the crossings the transistors and the passives pull f\_-3dB in opposite directions, and the
@@ -561,8 +561,8 @@ and reaches only 1.79 with 15 more, so the trim is multiplicative:
    I_B = IREF (19 + code[1:0])/20 (21 + 10 TRIM3)/(17 - 3 TRIM2) (13/11)
 
 TRIM2 takes 3 of 17 units out of a PMOS diode and TRIM3 adds 10 to the 21 units at its output, so
-the two factors multiply in one mirror. The largest step is 5.27%. The picked codes run from 1
-(ss_bcs) to 14 (ff_wcs), one short of two spare codes at each end.
+the two factors multiply in one mirror. The largest step is 5.27% (CI). The picked codes run from
+1 (ss_bcs) to 14 (ff_wcs), one short of two spare codes at each end.
 
 Enable and off devices
 ~~~~~~~~~~~~~~~~~~~~~~

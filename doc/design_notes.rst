@@ -181,7 +181,7 @@ Extracted capacitance of the pair wells
    zero bias, the outer junction of its isolbox diode model), the wells of one input come to
    89 fF at the 0.40 V internal common mode and 84 fF at 0.6 V. ip/asclowpass.spice carries these
    as the cnw capacitors at X, Y and the filter input (Y drives two OTA inputs). Leaving them
-   out raises f_-3dB by 0.6% at tt (trim bench at code 7, 995.7 Hz against 1001.7 Hz on the
+   out raises f\_-3dB by 0.6% at tt (trim bench at code 7, 995.7 Hz against 1001.7 Hz on the
    earlier design).
 
 Transconductance after extraction
@@ -247,14 +247,14 @@ Three trim stages: steps of 5.9% and 1.35% over the supply when hot
    corner and the supply change at ff_wcs is 1.15%.
 
 Trim range short of two spare codes at the passive crossings
-   With f_-3dB at code 0 of 951 Hz at ss_bcs and 536 Hz at ff_wcs (trim bench, schematic bias
-   with the OTA extracted), the crossings need a range of 1.78 in f_-3dB, while codes 0 to 15
-   give 1.92. f_-3dB grows a little slower than I_B (2.07 from code 0 to 15), because g_mb/I_D of
+   With f\_-3dB at code 0 of 951 Hz at ss_bcs and 536 Hz at ff_wcs (trim bench, schematic bias
+   with the OTA extracted), the crossings need a range of 1.78 in f\_-3dB, while codes 0 to 15
+   give 1.92. f\_-3dB grows a little slower than I_B (2.07 from code 0 to 15), because g_mb/I_D of
    the pair falls as the current rises. Two spare codes at each end would need about 2.16, and
    with steps of at most 5.5% four bits give at most 1.055^15 = 2.23 only with every step at
    the limit. Three attempts were run: the linear trim (codes 2 and 13, but a 7.1% first step),
    the three-stage trim (codes 1 and 15) and the two-stage trim (codes 1 and 14). The reference
-   resistor (l=219u) centres the range, so that both crossings keep about 10% of f_-3dB between
+   resistor (l=219u) centres the range, so that both crossings keep about 10% of f\_-3dB between
    the end code and the edge of the 950 to 1050 Hz window. The row trim_code_range stays open
    with this figure.
 
@@ -268,7 +268,7 @@ Change of I_B with the supply at ff_wcs
 
 Mismatch spread of the trimmed current
    With the reference's 0.5/10 um PTAT device, 8 mismatch samples of the trim bench at tt
-   (``signoff sim ... trim --samples 8``, OTA extracted) spread f_-3dB at code 0 by 6.2%
+   (``signoff sim ... trim --samples 8``, OTA extracted) spread f\_-3dB at code 0 by 6.2%
    (sigma). The larger pair (1/40 and 16/40 um), NMOS mirror bottoms of 160 um^2 a finger and
    one fold fewer bring it to about 2.5% in the same run, and IREF alone to 1.3% (20 samples of
    the bias bench at tt, schematic). The rest comes from the folds' narrow bottoms and
@@ -344,7 +344,7 @@ Fixed source split into two narrow fingers
    Two 1.55 um fingers raised the fixed source's current through the narrow-width effect, and X
    and Y went to 430 mV at ff. Two 1.4 um fingers (2.8/54 um) bring them back to 390 to 398 mV.
 
-f_-3dB down by 1% with the quieter sources
+f\_-3dB down by 1% with the quieter sources
    The new sources lowered G by about 1% at every corner, and the redraw moved ff_wcs down by a
    further 0.5%. The trim then picked code 15, its last, at ff_wcs. Every side of the
    integrating caps is 0.6% shorter (C about 1.2% less), which restores codes 1 (ss_bcs) and 14
@@ -442,7 +442,7 @@ EN between the rails
 A TRIM pin between the rails
    Each bit's pull-up took the pin itself and its pass device the pin's inverse. With a pin at
    VDD/2 the inverter's output sat near VSS, so the pass device was fully on while the pull-up was
-   partly on, and current from VDD flowed into the trim master's diode: f_-3dB fell to 263 to
+   partly on, and current from VDD flowed into the trim master's diode: f\_-3dB fell to 263 to
    514 Hz at tt, below code 0. Each TRIM pin now has its own input stage, and the pass device and
    the pull-up of each bit take its two complementary outputs, so they are never on together.
 

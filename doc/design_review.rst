@@ -23,7 +23,7 @@ enable, the trim, the corners and the drawn OTA.
      - test or run that covers it, and its result
    * - DR-1
      - The thesis's slope factor (n = 1.3) would have set I_B and the caps. The kit's lv PMOS
-       gives far less g_mb per ampere, so f_-3dB would fall to about half and the trim would run
+       gives far less g_mb per ampere, so f\_-3dB would fall to about half and the trim would run
        out of code.
      - serious
      - Measure g_mb of the pair at its own V_SB before sizing. The planned 15/15 um device gives
@@ -44,7 +44,7 @@ enable, the trim, the corners and the drawn OTA.
        pair 30.9%, fixed sources 21.3%, output composites 15.0%, load composites 14.5%,
        steered sources 12.7%, level-shifter sources 4.6%.
    * - DR-3
-     - The bulk and well capacitance of a wide pair loads X and Y, lowers f_-3dB and raises Q.
+     - The bulk and well capacitance of a wide pair loads X and Y, lowers f\_-3dB and raises Q.
      - minor
      - Pair devices of 10/30 um (300 um^2). Their input capacitance is counted in C1 and C2.
      - ota bench, cin_ff: 352 fF (G3 case) and 335 fF (G1 case) at tt, 348 and 359 fF at ss and
@@ -111,7 +111,7 @@ enable, the trim, the corners and the drawn OTA.
      - minor
      - The code is picked at 1.2 V and 27 C at every corner, then held at 1.08 and 1.32 V. The
        reference and mirrors are stacked for line rejection.
-     - trim bench: f_-3dB over 1.08, 1.2 and 1.32 V at the held code is 994 to 996 Hz (tt),
+     - trim bench: f\_-3dB over 1.08, 1.2 and 1.32 V at the held code is 994 to 996 Hz (tt),
        995 to 996 Hz (ss) and 1019 to 1023 Hz (ff). bias bench, row bias_supply (at most 1%):
        0.17% (tt), 0.37% (ss), 0.73% (ff).
    * - SR-1
@@ -123,7 +123,7 @@ enable, the trim, the corners and the drawn OTA.
      - Fixed. ota bench, row g1_g3_match, as CR-3.
    * - SR-2
      - The trim bench re-picked its code at each corner's single supply, so no run held the code
-       while VDD moved, and a 3% supply sensitivity of I_B could push f_-3dB out of the 5% window.
+       while VDD moved, and a 3% supply sensitivity of I_B could push f\_-3dB out of the 5% window.
      - serious
      - Hold the code picked at 27 C and measure at 1.08 and 1.32 V. The bench prints as f3db_hz
        the value furthest from 1 kHz.
@@ -183,7 +183,7 @@ schematic, on the commit that carries this table.
      - serious
      - Passive crossings ss_bcs and ff_wcs as corners of every row. A multiplicative trim in two
        PMOS stages (steps 4.5 to 5.3%), a larger PTAT pair and NMOS mirror, and the reference
-       resistor set so that both crossings keep about 10% of f_-3dB to spare.
+       resistor set so that both crossings keep about 10% of f\_-3dB to spare.
      - Row f3db_trimmed_mismatch (12 samples at ss, ff, ss_bcs and ff_wcs): see the mismatch
        table in README.md. Row trim_step (at most 5.5%): 5.27% at worst. Row trim_code_range
        (codes 2 to 13) is not met: codes 1 and 14 at the crossings, open in signoff/pending
@@ -240,7 +240,7 @@ schematic, on the commit that carries this table.
      - minor
      - Centre with the reference resistor (l=219u) once the reference was final. The two spare
        codes at each end are out of reach (doc/design_notes.rst).
-     - trim bench: f_-3dB at code 0 is 951 Hz at ss_bcs and at code 15 is 1049 Hz at ff_wcs,
+     - trim bench: f\_-3dB at code 0 is 951 Hz at ss_bcs and at code 15 is 1049 Hz at ff_wcs,
        about 10% from the window edges at both ends.
    * - PR-8
      - Sixteen AC runs for each code search make the mismatch rows cost about two CPU hours.
@@ -344,7 +344,7 @@ they name the sign-off run inside .ci/run.
        tools/layout/draw.py.
      - rules bench, row centroid_distance (at most 0.1 um): 0.000 um over seven groups.
        Wiring capacitance of D1/D2 within 1.4% (16% before), C1/C2 within 0.5%. Offset sigma,
-       30 samples at tt: @OFFSET@ in the CI run named in the fourth round. The 5.74 and 7.10 mV
+       30 samples at tt: 5.50 mV in the CI run named in the fourth round. The 5.74 and 7.10 mV
        once given here for before and after the redraw were not reproduced by the same bench on
        the commit that recorded them (4.97 mV) and are withdrawn (RV-15); the kit's mismatch
        model has no gradient, so a redraw cannot lower it there.
@@ -380,7 +380,7 @@ Runs of the whole IP outside the project's benches showed what a pin left betwee
 does, and a fresh clone showed the demo failing (RV-12 to RV-17; RV-18, the drawn OTA's remaining
 asymmetries, follows in its own section). The plan's paragraph on the input pins was reviewed
 with the plan (design review of the plan, "Review of the input pins and the sampling drive").
-Figures in the last column are from the CI run on a clean clone of commit @COMMIT@ (``signoff
+Figures in the last column are from the CI run on a clean clone of commit 90f07bb (``signoff
 run signoff/asclowpass.toml`` inside .ci/run, OTA extracted), unless they name another run.
 
 .. list-table::
@@ -404,10 +404,10 @@ run signoff/asclowpass.toml`` inside .ci/run, OTA extracted), unless they name a
        (NMOS) and 0.3/8 um (PMOS), feedback devices 0.3/120 um, 6 and 15 times weaker, sized from
        DC sweeps at ss and ff.
      - Bench inputs (EN in 29 steps of 2 ms from VSS to VDD and back, after the supply ramp, at
-       every corner): row en_between_rails (at most 10% above the enabled current) @EN_EXCESS@;
-       en_on_level at 0.7 VDD (within 2%) @EN_ON@; en_off_level at 0.3 VDD (at most 10 nA)
-       @EN_OFF@; en_pin_levels_current @EN_PIN@. Bench pin_input: input_vih (at most 0.7 VDD)
-       @VIH@, input_vil (at least 0.3 VDD) @VIL@, input_stage_current (at most 50 nA) @STAGE@.
+       every corner): row en_between_rails (at most 10% above the enabled current) 0.12 to 2.42%;
+       en_on_level at 0.7 VDD (within 2%) 0.0000 to 0.0312%; en_off_level at 0.3 VDD (at most 10 nA)
+       0.19 to 7.89 nA; en_pin_levels_current 0.000656 to 0.000793 nA. Bench pin_input: input_vih (at most 0.7 VDD)
+       0.549 to 0.597 VDD, input_vil (at least 0.3 VDD) 0.393 to 0.465 VDD, input_stage_current (at most 50 nA) 1.0 to 28.2 nA.
    * - RV-13
      - At tt with one TRIM pin at VDD/2 and the others at code 7 or 8, f\_-3dB fell to 263 to
        514 Hz, below code 0 (723 Hz): the bit's inverter output was already near VSS, so the
@@ -418,7 +418,7 @@ run signoff/asclowpass.toml`` inside .ci/run, OTA extracted), unless they name a
        its two complementary outputs, so they are never on together.
      - Bench inputs, each pin in turn swept from VSS and from VDD to VDD/2 with the others at the
        picked code: row trim_pin_levels (I_B at 0.3 and 0.7 VDD against the rail, within 0.5%)
-       @TRIM_LEVEL@; input_pin_levels_current (at most 1 nA) @TRIM_PIN@. At VDD/2 each pin keeps
+       0.0028 to 0.0075%; input_pin_levels_current (at most 1 nA) 0.000648 to 0.000792 nA. At VDD/2 each pin keeps
        the code from which it came (doc/results.rst, the input table). The bench takes I_B rather
        than f\_-3dB because an operating point at 0.3 VDD for TRIM2 at ss did not converge from
        scratch (doc/design_notes.rst, A TRIM pin at 0.3 VDD without an operating point).
@@ -429,7 +429,7 @@ run signoff/asclowpass.toml`` inside .ci/run, OTA extracted), unless they name a
      - tools/demo.py loads the hv models as well and picks its code with benches/pick_code.ctl.
        .ci/run runs ``make demo`` on the clean clone and checks that build/demo/response.png
        exists and that the printed f\_-3dB lies within the f3db_trimmed limits.
-     - .ci/run: @DEMO@.
+     - .ci/run: make demo printed f\_-3dB = 986.3 Hz at tt and wrote build/demo/response.png.
    * - RV-15
      - The datasheet and this review gave the offset sigma as 5.74 mV before the OTA redraw and
        7.10 mV after, while CI at b48c40c and the same bench at the commit that wrote the record
@@ -443,7 +443,7 @@ run signoff/asclowpass.toml`` inside .ci/run, OTA extracted), unless they name a
        before-and-after offset figures of RV-10 are not renewed: the drawing before the redraw
        no longer exists in the project.
      - This commit's README, datasheet and doc/results.rst, from the CI run named above. Offset
-       sigma, 30 samples at tt: @OFFSET@. Drawn OTA: @OTA_AREA@ um^2 (ota.area_um2). tests/
+       sigma, 30 samples at tt: 5.50 mV. Drawn OTA: 14533 um^2 (ota.area_um2). tests/
        test_results.py covers the generator (reading, worst case, markers, a missing figure).
    * - RV-16
      - model_agreement read 0.04 to 0.14% at 1e8377a and 0.45 to 1.22% later (ff: transistors
@@ -457,8 +457,8 @@ run signoff/asclowpass.toml`` inside .ci/run, OTA extracted), unless they name a
        up the count). The copies start from the whole IP's node voltages (.nodeset), since the
        deck's operating point failed at ss from scratch. The planted pb_in_ota_fingers fault,
        whose block deck found no DC operating point on the faulted copy, is caught again.
-     - Row model_agreement @MODEL_AGREE@. Fault pb_in_ota_fingers caught by model_pass_gain in
-       the same run (@FAULT@).
+     - Row model_agreement 0.04 to 0.12%. Fault pb_in_ota_fingers caught by model_pass_gain in
+       the same run (caught by model_pass_gain: -0.592 dB at tt, 3 of 5 corners outside -0.5 to +0.5 dB).
    * - RV-17
      - signoff noted that the bias and sampling benches' operating points converged only by
        ngspice's transient fallback. In the sampling bench the clocks came from ideal sources
@@ -471,10 +471,10 @@ run signoff/asclowpass.toml`` inside .ci/run, OTA extracted), unless they name a
        the NMOS stack and IREF) starts Newton's iterations, and every operating point converges
        on its own; the EN-low operating point is gone, and the off current comes from the enable
        bench's transient of the whole IP (enable_off_current). Each bench says which it is.
-     - bias bench at all five corners, no transient fallback: bias_supply @BIAS_SUPPLY@ (open
-       at ff_wcs after three recorded attempts, as before), trim_step @TRIM_STEP@. Sampling bench:
-       sample_error_keep @SAMPLE_KEEP@. The run's log holds no "Transient op started" in the bias,
-       sampling and inputs benches (@FALLBACKS@).
+     - bias bench at all five corners, no transient fallback: bias_supply 1.16 (open
+       at ff_wcs after three recorded attempts, as before), trim_step 5.27. Sampling bench:
+       sample_error_keep 0.008 to 0.010 mV. The run's log holds no "Transient op started" in the bias,
+       sampling and inputs benches (0 in the logs of the bias, sampling and inputs benches).
 
 The drawn OTA's remaining asymmetries
 -------------------------------------

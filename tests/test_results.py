@@ -114,3 +114,12 @@ def test_a_missing_model_record_stops_the_tables(tmp_path):
     (results.bench_folder(tmp_path, "model", "ff") / "model.json").unlink()
     with pytest.raises(ValueError, match="no such file"):
         results.figure_tables(tmp_path)
+
+
+def test_a_row_judged_on_its_spread_reads_as_its_sigma(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\noffset,"tt, sigma of 30 samples",5.5,mV,schematic\n')
+    values = results.read_values(path)
+    assert values["offset"][0][:3] == ("tt", {"sigma_of": 30}, None)
+    rows = {"offset": {"name": "offset", "samples": 30, "statistic": "sigma", "max": 20, "locked": True}}
+    assert results.mismatch_table(rows, values) == [("offset", rows["offset"], "tt", 30, [], 5.5)]

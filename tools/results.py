@@ -34,7 +34,11 @@ def read_rows(config):
 
 
 def parse_where(where):
-    """'ss_bcs tramp=10u sample 3' -> ('ss_bcs', {'tramp': '10u'}, 3)"""
+    """'ss_bcs tramp=10u sample 3' -> ('ss_bcs', {'tramp': '10u'}, 3); signoff gives a row judged on
+    its spread as 'tt, sigma of 30 samples' -> ('tt', {'sigma_of': 30}, None)"""
+    spread = re.fullmatch(r"(\S+), sigma of (\d+) samples", where.strip())
+    if spread:
+        return spread.group(1), {"sigma_of": int(spread.group(2))}, None
     words = where.split()
     if not words:
         raise ValueError("empty where")
@@ -141,16 +145,23 @@ def corner_table(rows, values, pending):
 
 
 def mismatch_table(rows, values):
+    """(name, row, corner, samples, figures, sigma) of each mismatch row and corner. A row judged on
+    its spread comes as its sigma alone, with no figures of its samples."""
     table = []
     for name, row in rows.items():
         if not row.get("samples") or name not in values:
             continue
         for corner in CORNERS:
+            spreads = [(settings["sigma_of"], value) for where, settings, sample, value, _ in values[name]
+                       if where == corner and "sigma_of" in settings]
+            if spreads:
+                table.append((name, row, corner, spreads[0][0], [], spreads[0][1]))
+                continue
             found = [value for where, _, sample, value, _ in values[name] if where == corner and sample is not None]
             if not found:
                 continue
             spread = statistics.stdev(found) if len(found) > 1 else 0.0
-            table.append((name, row, corner, found, spread))
+            table.append((name, row, corner, len(found), found, spread))
     return table
 
 
@@ -201,14 +212,13 @@ def filter_rst(rows, values, ota_rows, ota_values, pending, run, build=None):
     out += ["Mismatch", "~~~~~~~~", "",
             "Fixed-seed samples, each at the code that its own search picked.", ""]
     lines = []
-    for name, row, corner, found, spread in mismatch_table(rows, values):
-        statistic = row.get("statistic")
-        if statistic == "sigma":
-            figure = f"sigma {number(spread)}"
+    for name, row, corner, count, found, spread in mismatch_table(rows, values):
+        if not found:
+            figure, state = f"sigma {number(spread)}", "met" if met(row, spread) else "missed"
         else:
             figure = f"{number(min(found))} to {number(max(found))}, sigma {number(spread)}"
-        state = "met" if statistic == "sigma" and met(row, spread) or statistic != "sigma" and all(met(row, value) for value in found) else "missed"
-        lines.append([name, corner, str(len(found)), limit_text(row), figure, state])
+            state = "met" if all(met(row, value) for value in found) else "missed"
+        lines.append([name, corner, str(count), limit_text(row), figure, state])
     out += rst_table(["row", "corner", "samples", "limit", "spread", "status"], lines)
 
     if ota_rows:
@@ -257,8 +267,8 @@ FIGURE_TABLES = [
 # the model against the transistors, from each corner's model.json: (label, section, name, digits)
 MODEL_LINES = [
     ("picked code", "ip", "code", 0),
-    ("f_-3dB, transistors (Hz)", "ip", "f3db_hz", 1),
-    ("f_-3dB, model (Hz)", "figures", "f3db_hz", 1),
+    ("f\\_-3dB, transistors (Hz)", "ip", "f3db_hz", 1),
+    ("f\\_-3dB, model (Hz)", "figures", "f3db_hz", 1),
     ("noise, transistors (uVrms)", "ip", "noise_uvrms", 1),
     ("noise, model (uVrms)", "figures", "noise_uvrms", 1),
     ("THD at 60 mVpp, transistors (%)", "ip", "thd_pct", 3),
@@ -324,9 +334,9 @@ def readme_table(rows, values, pending):
         lines.append(f"| {name} | {limit_text(row)} | "
                      + " | ".join(number(cells[corner]) if corner in cells else "" for corner in CORNERS)
                      + f" | {status} |")
-    for name, row, corner, found, spread in mismatch_table(rows, values):
+    for name, row, corner, count, found, spread in mismatch_table(rows, values):
         if row["locked"] and row.get("statistic") == "sigma":
-            lines.append(f"| {name} ({len(found)} samples, sigma) | {limit_text(row)} | "
+            lines.append(f"| {name} ({count} samples, sigma) | {limit_text(row)} | "
                          + " | ".join(number(spread) if item == corner else "" for item in CORNERS)
                          + f" | {'met' if met(row, spread) else 'missed'} |")
     return "\n".join(lines)

@@ -9,5 +9,5 @@ limit.
 The trim bench (schematic bias, OTA extracted) picked code 1 at ss_bcs and code 15 at ff_wcs.
 At ff_wcs and 70 C the folds' gains moved with current, so the fine steps shrank to 4.2% and
 the step from code 7 to 8 grew to 5.9%, which used up the range that two spare codes need.
-f_-3dB also grows a little slower than I_B (1.92 against 2.07 from code 0 to 15), because
+f\_-3dB also grows a little slower than I_B (1.92 against 2.07 from code 0 to 15), because
 g_mb/I_D of the pair falls as its current rises.

@@ -2,7 +2,7 @@
 
 asclowpass is a 1 kHz second-order Gm-C low-pass filter for the vibration and strain channels of a
 condition-monitoring chip, where it sits ahead of a slow ADC. It is built on IHP SG13G2 with the
-sg13_lv devices and runs from 1.08 to 1.32 V on 0.45 uA (tt, every pin counted). Its four transconductors are the
+sg13_lv devices and runs from 1.08 to 1.32 V on 0.439 uA (tt, every pin counted, CI). Its four transconductors are the
 bulk-driven modified symmetrical OTA with composite transistors in weak inversion from E. D. C.
 Cotrim's thesis, "An ultra-low-voltage, ultra-low-power CMOS transconductance amplifier for
 low-frequency Gm-C applications" (title translated from Portuguese, Federal University of Itajuba,
@@ -40,12 +40,12 @@ port from the 0.35 um process.
 ## Results
 
 Every row of the specification at each corner, from one run: `signoff run
-signoff/asclowpass.toml`, whole, inside `.ci/run` on a clean clone of commit @COMMIT@ with an
+signoff/asclowpass.toml`, whole, inside `.ci/run` on a clean clone of commit 90f07bb with an
 empty HOME (ngspice 45, SG13G2 models from PDK_ROOT). The OTA is the extracted layout (parasitics
 "c"); the CMFB, the buffer, the capacitors, the reference, the trim and the input stages are
-transistor-level schematics. `make results RUN="..."` wrote the table below from that run's
+transistor-level schematics. `tools/results.py` (`make results`, pointed at that clone's build/signoff) wrote the table below from that run's
 values, and doc/results.rst, which the datasheet includes, with every row of the project as well.
-The verdict is @VERDICT@.
+The verdict is SIGNOFF OPEN: every locked row is met, and the four rows that fail are the project's own rows listed in signoff/pending (trim_code_range, bias_supply, sample_error_reset, sample_common_mode); `signoff run signoff/ota.toml` in the same run gives SIGNOFF PASS for the drawn OTA.
 
 Besides the three locked corners, every row also runs at the two passive crossings, where the
 transistors and the passives pull f_-3dB in opposite directions and the trim reaches its ends:
@@ -54,6 +54,22 @@ whole-filter bench picks its own trim code first (AC search at 27 C and 1.2 V) a
 code.
 
 <!-- results: tools/results.py writes the table below -->
+| row | limit | tt | ss | ff | ss_bcs | ff_wcs | status |
+|---|---|---|---|---|---|---|---|
+| function_tt | -1 to 1 dB | -0.0338 |  |  |  |  | met |
+| function | -1 to 1 dB | -0.0338 | 0.0805 | 0.00508 | 0.111 | -0.00819 | met |
+| stopband | at least 30 dB | 43.06 | 42.68 | 42.36 | 43.40 | 42.48 | met |
+| f3db_trimmed | 950 to 1050 Hz | 981.0 | 1020.0 | 1025.8 | 1011.9 | 989.0 | met |
+| f3db_drift | at most 10 % | 2.48 | 2.91 | 0.874 | 2.87 | 0.896 | met |
+| thd | at most 1 % | 0.0524 | 0.0596 | 0.0428 | 0.0682 | 0.0405 | met |
+| thd_100mvpp | at most 1 % | 0.146 | 0.166 | 0.12 | 0.191 | 0.112 | met |
+| noise | at most 300 uVrms | 181.2 | 165.6 | 197.5 | 182.9 | 182.3 | met |
+| noise_200uv | at most 200 uVrms | 181.2 | 165.6 | 197.5 | 182.9 | 182.3 | met |
+| supply_current | at most 0.6 uA | 0.439 |  |  |  |  | met |
+| startup | at most 20 ms | 2.32 | 2.48 | 2.16 | 2.53 | 2.16 | met |
+| cmfb_stability | at least 45 deg | 71.81 | 72.01 | 69.81 | 72.78 | 69.29 | met |
+| model_agreement | at most 5 % | 0.115 | 0.113 | 0.0361 | 0.115 | 0.0967 | met |
+| offset (30 samples, sigma) | at most 20 mV | 5.5 |  |  |  |  | met |
 <!-- results end -->
 
 f3db_trimmed is the -3 dB frequency furthest from 1 kHz over 1.08, 1.2 and 1.32 V at 27 C, with
@@ -90,8 +106,9 @@ environment, or else the user's own) and stop with a message naming what is miss
 
 `.ci/run` installs what it uses, runs `make demo` and checks that it wrote build/demo/response.png
 and an f_-3dB inside the f3db_trimmed limits, then runs `make check` and prints signoff/pending.
-On this machine (8 cores, unloaded) the whole run took @CITIME@ s on a clean clone of commit
-@COMMIT@, with an empty HOME.
+On this machine (8 cores, unloaded) the whole run took 1903 s on a clean clone of commit
+90f07bb, with an empty HOME: above the 30-minute aim, which stays open in signoff/pending
+(ci_time).
 
 ## Layout of the repository
 
