@@ -331,8 +331,10 @@ extracted):
 
 After the redraw the worst third nets are VSS for INP/INN (0.41 fF), OUTP/OUTN (0.18 fF) and
 D1/D2 (0.30 fF), C2 and C1 for M1/M2 and C1/C2 (0.26 fF), and ST and LS for the source pairs
-(0.06 fF). The g_ota crossings, 41.28 nS at ss_bcs and 30.08 nS at ff_wcs (``make crossings``,
-listed in signoff/pending), were measured on an earlier drawing and have not been rerun.
+(0.06 fF). The g_ota crossings read 41.23 nS at ss_bcs and 30.43 nS at ff_wcs (``make crossings``
+at 90f07bb, doc/crossings.md, listed in signoff/pending). At the cx_ff_1v08 crossing the ota_cell
+bench's operating point fell back to ngspice's transient op, so that figure (0.0003 nS) is no
+measurement.
 
 .. image:: ota_layout.png
 

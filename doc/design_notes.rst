@@ -520,6 +520,12 @@ Operating point of the model's block deck
    falls back runs again with the next of a fixed list of shunts (1e14, 1e12, 1e15 ohm), and the
    bench stops when none converges on its own.
 
+OTA cell bench at a crossing corner
+   ``make crossings`` at 90f07bb: the ota_cell bench's operating point at cx_ff_1v08 fell back to
+   ngspice's transient op and read g_ota = 0.0003 nS; the other three crossing corners and the CI
+   corners converge. Not mended yet; the figure is no measurement, and the crossing row stays
+   open (signoff/pending, ota_gm_crossing).
+
 Offset from a transient
    The offset bench took the output's DC state from the last 2 ms of an 8 ms transient after the
    supply ramp, 45 runs a CI. An operating point at the picked code gives the same figures (offset
