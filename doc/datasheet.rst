@@ -130,8 +130,8 @@ Every figure below holds over these conditions unless its row says otherwise.
    * - temperature
      - 0 to 70 C
    * - process
-     - sg13_lv tt, ss and ff, with the passives at their typical corner, and the two crossings
-       below
+     - sg13_lv tt with typical passives, ss with wcs and ff with bcs resistors, capacitors and
+       HBT, and the two crossings below
    * - passive crossings
      - ss_bcs (ss, resistors and capacitors bcs, 1.08 V, 0 C) and ff_wcs (ff, wcs, 1.32 V, 70 C),
        where the transistors and the passives pull f\_-3dB furthest apart
@@ -144,8 +144,11 @@ Every figure below holds over these conditions unless its row says otherwise.
    * - VCM
      - 0.40 V
    * - load
-     - 2 pF from each output to VSS, held fixed. The ADC's switched sampling (charge kick-back,
-       track and hold) was not simulated.
+     - 2 pF from each output to VSS. Into a sampling ADC whose 2 pF keeps its last sample
+       (8 kS/s, 62.5 us tracking through a transmission gate) the held sample meets
+       sample_error_keep (0.0077 to 0.0096 mV). An ADC that resets its capacitor to VSS before
+       each track phase fails sample_error_reset (1.48 to 24.72 mV) and sample_common_mode
+       (10.5 to 157.5 mV), both open (CI run of 90f07bb, extracted OTA in the schematic filter)
    * - trim code
      - picked at 27 C and 1.2 V (below), then held over supply and temperature
 
