@@ -201,12 +201,9 @@ Notes on the rows
   (doc/attempts/). trim_code_range asks for two spare codes at each end, and the picked codes
   run from 1 (ss_bcs) to 14 (ff_wcs). bias_supply reads 1.16% at
   ff_wcs, while f3db_trimmed holds over the same supply range there.
-- The sampling rows with the hold capacitor reset to VSS before each track phase
-  (sample_error_reset, sample_common_mode) are open in signoff/pending: the PMOS followers'
-  20 nA sources recharge 2 pF too slowly. Into a sampling ADC whose capacitor keeps its last
-  sample (8 kS/s, 62.5 us of tracking through a transmission gate onto 2 pF) the held sample is
-  within sample_error_keep of the fixed-load output, which is the condition that the IP
-  supports.
+- sample_error_reset and sample_common_mode (row "load" above) are open in signoff/pending:
+  the PMOS followers' 20 nA sources recharge a 2 pF capacitor reset to VSS too slowly. The IP
+  supports a sampling ADC that keeps its last sample.
 - Every simulation puts 1e13 ohm from each node to ground (ngspice's rshunt, 0.1 pA/V), so that
   the operating points converge (doc/design_notes.rst, Leakage-held nodes of the input stage).
   The pins' currents with EN high or low, below 1e-3 nA, are mostly that shunt; the thick-oxide
