@@ -106,9 +106,9 @@ environment, or else the user's own) and stop with a message naming what is miss
 
 `.ci/run` installs what it uses, runs `make demo` and checks that it wrote build/demo/response.png
 and an f_-3dB inside the f3db_trimmed limits, then runs `make check` and prints signoff/pending.
-On this machine (8 cores, unloaded) the whole run took 1903 s on a clean clone of commit
-90f07bb, with an empty HOME: above the 30-minute aim, which stays open in signoff/pending
-(ci_time).
+On this machine (8 cores) the whole run took 1903 s on a clean clone of commit 90f07bb with an
+empty HOME, and 2259 s and 2741 s on clean clones of 1cbd915 and 121eac0, which change documents
+only: above the 30-minute aim, which stays open in signoff/pending (ci_time).
 
 ## Layout of the repository
 
